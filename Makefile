@@ -1,0 +1,45 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+CELLS := pair_split pair_split_abba ring_nwell ring_sub
+NETLISTS := $(CELLS:%=netlist/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard eurymatch/*.py)
+
+.PHONY: all setup netlists layouts check test clean
+.DELETE_ON_ERROR:
+
+all: setup netlists layouts check
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+netlist/%.spice: $(SOURCES) | setup
+	$(PY) -m eurymatch.build netlist $*
+
+layouts: $(GDS)
+
+build/tcl/%.tcl build/gds/%.json: $(SOURCES) | setup
+	$(PY) -m eurymatch.build tcl $*
+
+# Magic writes build/mag/CELL.mag beside the GDS
+build/gds/%.gds: build/tcl/%.tcl
+	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
+	test -s $@
+
+check: $(GDS)
+	$(PY) -m eurymatch.geometry $(foreach cell,$(CELLS),build/gds/$(cell).gds build/gds/$(cell).json)
+
+test: setup
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

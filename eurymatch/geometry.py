@@ -1,0 +1,348 @@
+import json
+import sys
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
+}
+METAL_STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+LABEL_DATATYPES = (5, 16)
+IMPLANTS = {"n": "nsdm", "p": "psdm"}
+USAGE = "usage: python3 -m eurymatch.geometry GDS JSON [GDS JSON ...]"
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass(eq=False)
+class Gate:
+    box: db.Box
+    poly_net: str | None
+    sd_nets: tuple
+
+
+# SPEC
+
+def require(item, what, fields):
+    if not isinstance(item, dict):
+        raise CheckError(f"{what} is not an object")
+    for key, kind in fields.items():
+        if key not in item:
+            raise CheckError(f"missing key '{key}' in {what}")
+        value = item[key]
+        # bool is an int in Python, so a bare isinstance would accept true as a grid
+        if isinstance(value, bool) or not isinstance(value, kind):
+            raise CheckError(f"key '{key}' in {what} has the wrong type")
+
+
+def load_spec(json_path):
+    path = Path(json_path)
+    if not path.is_file():
+        raise CheckError(f"JSON not found: {json_path}")
+    try:
+        spec = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise CheckError(f"cannot read JSON {json_path}: {error}")
+
+    require(spec, "spec", {"cell": str, "grid_um": (int, float), "groups": list, "rings": list})
+    if spec["grid_um"] <= 0:
+        raise CheckError("grid_um must be positive")
+
+    names = set()
+    for group in spec["groups"]:
+        require(group, "group", {"name": str, "device": str, "members": list})
+        if group["name"] in names:
+            raise CheckError(f"group {group['name']} is given twice")
+        if not group["members"]:
+            raise CheckError(f"group {group['name']} has no members")
+        names.add(group["name"])
+        for member in group["members"]:
+            require(member, f"member of group {group['name']}", {"name": str, "drain": str})
+            if "gate" in member and not isinstance(member["gate"], str):
+                raise CheckError(f"key 'gate' in member {member['name']} has the wrong type")
+
+    for ring in spec["rings"]:
+        require(ring, "ring", {"name": str, "tap": str, "net": str, "encloses": list})
+        if ring["tap"] not in IMPLANTS:
+            raise CheckError(f"ring {ring['name']} has tap '{ring['tap']}', expected 'n' or 'p'")
+        for name in ring["encloses"]:
+            if name not in names:
+                raise CheckError(f"ring {ring['name']} encloses unknown group {name}")
+    return spec
+
+
+# LAYOUT AND NETS
+
+class Design:
+    def __init__(self, gds_path, cell_name=None):
+        path = Path(gds_path)
+        if not path.is_file():
+            raise CheckError(f"GDS not found: {gds_path}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise CheckError(f"cannot read GDS {gds_path}: {error}")
+        self.cell = self.top_cell(cell_name)
+        self.cell.flatten(-1, True)
+        if self.cell.bbox().empty():
+            raise CheckError(f"layout {gds_path} is empty")
+        self.dbu = Fraction(repr(self.layout.dbu))
+        self.extract()
+        self.find_gates()
+
+    def top_cell(self, cell_name):
+        tops = self.layout.top_cells()
+        if not tops:
+            raise CheckError("layout has no cells")
+        named = [cell for cell in tops if cell.name == cell_name]
+        if named:
+            return named[0]
+        if len(tops) == 1:
+            return tops[0]
+        raise CheckError(f"layout has {len(tops)} top cells and none is named {cell_name}")
+
+    def index(self, layer, datatype):
+        return self.layout.layer(layer, datatype)
+
+    def region(self, name):
+        return db.Region(self.layout.begin_shapes(self.cell, self.index(*LAYERS[name]))).merged()
+
+    def extract(self):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
+        layers = {name: self.l2n.make_polygon_layer(self.index(*numbers), name)
+                  for name, numbers in LAYERS.items()}
+        layers["sd"] = layers["diff"] - layers["poly"]
+        self.l2n.register(layers["sd"], "sd")
+        self.layers = layers
+
+        # device terminals to li
+        for name in ("poly", "sd", "tap", "licon"):
+            self.l2n.connect(layers[name])
+        for name in ("poly", "sd", "tap"):
+            self.l2n.connect(layers[name], layers["licon"])
+        self.l2n.connect(layers["licon"], layers["li"])
+
+        # metal stack
+        for lower, upper in zip(METAL_STACK, METAL_STACK[1:]):
+            self.l2n.connect(layers[lower])
+            self.l2n.connect(layers[lower], layers[upper])
+        self.l2n.connect(layers["met4"])
+
+        # label and pin texts
+        for metal in ("li", "met1", "met2", "met3", "met4"):
+            number = LAYERS[metal][0]
+            for datatype in LABEL_DATATYPES:
+                texts = self.l2n.make_text_layer(self.index(number, datatype), f"{metal}.{datatype}")
+                self.l2n.connect(layers[metal], texts)
+
+        self.l2n.extract_netlist()
+
+    def net_name(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer], point)
+        return net.name if net is not None and net.name else None
+
+    def find_gates(self):
+        diff = self.region("diff")
+        self.rows = list(diff.each())
+        self.gates = []
+        for polygon in (self.region("poly") & diff).merged().each():
+            box = polygon.bbox()
+            middle = box.center().y
+
+            # source and drain are probed one dbu outside the vertical gate edges
+            left = self.net_name("sd", db.Point(box.left - 1, middle))
+            right = self.net_name("sd", db.Point(box.right + 1, middle))
+            self.gates.append(Gate(box, self.net_name("poly", inner_point(polygon)), (left, right)))
+
+
+def inner_point(polygon):
+    # the vertex mean of a convex piece lies inside it; the bbox centre of a ring does not
+    piece = max(polygon.decompose_convex(db.Polygon.PO_any), key=lambda part: part.area())
+    points = list(piece.each_point())
+    return db.Point(round(sum(p.x for p in points) / len(points)),
+                    round(sum(p.y for p in points) / len(points)))
+
+
+def member_gates(gates, member):
+    gate = member.get("gate")
+    return [item for item in gates
+            if (gate is None or item.poly_net == gate) and member["drain"] in item.sd_nets]
+
+
+def centroid(boxes):
+    # Box.area() is a float in the Python binding; width * height stays an exact integer
+    areas = [box.width() * box.height() for box in boxes]
+    total = 2 * sum(areas)
+    x = Fraction(sum(area * (box.left + box.right) for area, box in zip(areas, boxes)), total)
+    y = Fraction(sum(area * (box.bottom + box.top) for area, box in zip(areas, boxes)), total)
+    return x, y
+
+
+def microns(value, dbu):
+    return f"{float(value * dbu):.4f}"
+
+
+# CHECKS
+
+def check_centroids(spec, design, grid):
+    failures = []
+    for group in spec["groups"]:
+        centres = {}
+        for member in group["members"]:
+            boxes = [gate.box for gate in member_gates(design.gates, member)]
+            if boxes:
+                centres[member["name"]] = centroid(boxes)
+            else:
+                failures.append(f"no gate for member {member['name']} in group {group['name']}")
+
+        names = list(centres)
+        for position, first in enumerate(names):
+            for second in names[position + 1:]:
+                (ax, ay), (bx, by) = centres[first], centres[second]
+                if abs(ax - bx) > grid or abs(ay - by) > grid:
+                    failures.append(
+                        f"centroid mismatch: group {group['name']}: {first} at "
+                        f"({microns(ax, design.dbu)}, {microns(ay, design.dbu)}) um and {second} at "
+                        f"({microns(bx, design.dbu)}, {microns(by, design.dbu)}) um are more than "
+                        f"{spec['grid_um']} um apart")
+    return failures
+
+
+def check_dummies(spec, design):
+    failures = []
+    for group in spec["groups"]:
+        owners = {}
+        for member in group["members"]:
+            for gate in member_gates(design.gates, member):
+                owners.setdefault(gate, member["name"])
+
+        for row in design.rows:
+            in_row = [gate for gate in design.gates if row.inside(gate.box.center())]
+            if not any(gate in owners for gate in in_row):
+                continue
+            in_row.sort(key=lambda gate: gate.box.left + gate.box.right)
+            for end, gate in (("left", in_row[0]), ("right", in_row[-1])):
+                if gate in owners:
+                    failures.append(
+                        f"missing end dummy: group {group['name']}: {end} end gate at x="
+                        f"{microns(Fraction(gate.box.center().x), design.dbu)} um is member "
+                        f"{owners[gate]}")
+    return failures
+
+
+def encloses(polygon, box):
+    if box.empty():
+        return True
+    for hole in range(polygon.holes()):
+        inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+        if (db.Region(box) - inside).is_empty():
+            return True
+    return False
+
+
+def check_ring(ring, design, met1, groups):
+    name = ring["name"]
+    taps = (design.region("tap") & design.region(IMPLANTS[ring["tap"]])).merged()
+    closed = [polygon for polygon in taps.each() if polygon.holes()]
+    if not closed:
+        return f"ring not closed: {name}: no {ring['tap']}-tap polygon with a hole"
+
+    nets = [design.net_name("tap", inner_point(polygon)) for polygon in closed]
+    on_net = [polygon for polygon, net in zip(closed, nets) if net == ring["net"]]
+    if not on_net:
+        found = ", ".join(sorted({net or "unnamed" for net in nets}))
+        return f"ring on wrong net: {name}: tap ring is on {found}, expected {ring['net']}"
+
+    target = db.Box()
+    for group in ring["encloses"]:
+        for member in groups[group]["members"]:
+            for gate in member_gates(design.gates, member):
+                target += gate.box
+    if ring["encloses"] and target.empty():
+        return f"cannot check: ring {name}: enclosed groups have no gates"
+
+    fault = "met1 over the tap ring has no hole"
+    for tap in on_net:
+        if not encloses(tap, target):
+            fault = f"tap ring does not enclose {', '.join(ring['encloses'])}"
+            continue
+        for metal in met1.overlapping(db.Region(tap)).each():
+            if metal.holes() and encloses(metal, target):
+                return None
+            if metal.holes():
+                fault = f"met1 ring does not enclose {', '.join(ring['encloses'])}"
+    return f"ring not closed: {name}: {fault}"
+
+
+def check_rings(spec, design):
+    groups = {group["name"]: group for group in spec["groups"]}
+    met1 = design.region("met1")
+    results = (check_ring(ring, design, met1, groups) for ring in spec["rings"])
+    return [result for result in results if result]
+
+
+# ENTRY POINTS
+
+def run(gds_path, json_path):
+    cell = Path(gds_path).stem
+    problems = []
+    spec = design = None
+    try:
+        spec = load_spec(json_path)
+        cell = spec["cell"]
+    except CheckError as error:
+        problems.append(f"cannot check: {error}")
+    try:
+        design = Design(gds_path, spec["cell"] if spec else None)
+    except CheckError as error:
+        problems.append(f"cannot check: {error}")
+    if problems:
+        return cell, problems
+
+    grid = Fraction(str(spec["grid_um"])) / design.dbu
+    return cell, (check_centroids(spec, design, grid) + check_dummies(spec, design)
+                  + check_rings(spec, design))
+
+
+def check(gds_path, json_path):
+    try:
+        return run(gds_path, json_path)[1]
+    # klayout reports odd input as RuntimeError from deep inside; keep the promise not to raise
+    except Exception as error:
+        return [f"cannot check: {type(error).__name__}: {error}"]
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if not arguments or len(arguments) % 2:
+        print(USAGE, file=sys.stderr)
+        return 2
+
+    status = 0
+    for gds_path, json_path in zip(arguments[::2], arguments[1::2]):
+        try:
+            cell, failures = run(gds_path, json_path)
+        except Exception as error:
+            cell, failures = Path(gds_path).stem, [f"cannot check: {type(error).__name__}: {error}"]
+        if not failures:
+            print(f"geometry ok: {cell}")
+        for failure in failures:
+            print(f"geometry FAIL: {cell}: {failure}")
+        if any(failure.startswith("cannot check") for failure in failures):
+            status = 2
+        elif failures:
+            status = max(status, 1)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,102 @@
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+LI_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_PIN = (68, 16)
+PSDM = (94, 20)
+
+SD_WIDTH = 300
+ROW_TOP = 500
+POLY_BOTTOM = -150
+POLY_TOP = 800
+
+# dummy, M1, M2, M2, M1, dummy; M1 drains on d1, M2 shares d2 in the middle
+PAIR_FINGERS = [("vdd", 150), ("inp", 150), ("inn", 150), ("inn", 150), ("inp", 150), ("vdd", 150)]
+PAIR_NETS = ["vdd", "d1", "s", "d2", "s", "d1", "vdd"]
+
+# M1 has one narrow and one wide finger on the shared drain d1
+HAND_FINGERS = [("vdd", 150), ("inp", 150), ("inp", 300), ("vdd", 150)]
+HAND_NETS = ["vdd", "s", "d1", "s", "vdd"]
+
+RING_FRAME = (-500, -500, 3500, 1300)
+RING_WIDTH = 300
+RING_GAP = 5
+
+
+def row(fingers, nets, shifts=None, extend_bottom=None):
+    """Rectangles and labels for one diff row crossed by vertical poly fingers."""
+    shifts = shifts or {}
+    extend_bottom = extend_bottom or {}
+    rects, labels = [], []
+
+    # finger placement
+    lefts, cursor = [], SD_WIDTH
+    for index, (_, width) in enumerate(fingers):
+        lefts.append(cursor + shifts.get(index, 0))
+        cursor += width + SD_WIDTH
+    rects.append((DIFF, 0, 0, cursor, ROW_TOP))
+
+    # gates and their contacts
+    for index, ((net, width), left) in enumerate(zip(fingers, lefts)):
+        centre = left + width // 2
+        rects.append((POLY, left, POLY_BOTTOM, left + width, POLY_TOP))
+        if index in extend_bottom:
+            rects.append((DIFF, left, -extend_bottom[index], left + width, 0))
+        rects.append((LICON, centre - 50, 675, centre + 50, 775))
+        rects.append((LI, centre - 70, 650, centre + 70, 800))
+        labels.append((LI_LABEL, centre, 725, net))
+
+    # source and drain straps
+    edges = [0] + [edge for (_, width), left in zip(fingers, lefts) for edge in (left, left + width)]
+    edges.append(cursor)
+    for net, (start, end) in zip(nets, zip(edges[::2], edges[1::2])):
+        centre = (start + end) // 2
+        for layer in (LICON, MCON):
+            rects.append((layer, centre - 50, 200, centre + 50, 300))
+        rects.append((LI, centre - 80, 170, centre + 80, 330))
+        rects.append((MET1, centre - 80, 150, centre + 80, 350))
+        labels.append((MET1_PIN, centre, 250, net))
+    return {"rects": rects, "labels": labels}
+
+
+def frame(layer, inner, width, gap_side=None):
+    left, bottom, right, top = inner
+    sides = {
+        "bottom": (left - width, bottom - width, right + width, bottom),
+        "top": (left - width, top, right + width, top + width),
+        "left": (left - width, bottom, left, top),
+        "right": (right, bottom, right + width, top),
+    }
+    rects = []
+    for side, (x1, y1, x2, y2) in sides.items():
+        if side == gap_side:
+            middle = (y1 + y2) // 2
+            rects.append((layer, x1, y1, x2, middle))
+            rects.append((layer, x1, middle + RING_GAP, x2, y2))
+        else:
+            rects.append((layer, x1, y1, x2, y2))
+    return rects
+
+
+def ring(net="vss", inner=RING_FRAME, tap_gap=False, met1_gap=False):
+    """A p-tap guard ring with a met1 ring on top, tied through one contact stack."""
+    rects = frame(TAP, inner, RING_WIDTH, "left" if tap_gap else None)
+    rects += frame(PSDM, inner, RING_WIDTH)
+    rects += frame(MET1, inner, RING_WIDTH, "right" if met1_gap else None)
+
+    # tap contact on the bottom side
+    centre_x = (inner[0] + inner[2]) // 2
+    centre_y = inner[1] - RING_WIDTH // 2
+    for layer in (LICON, MCON):
+        rects.append((layer, centre_x - 50, centre_y - 50, centre_x + 50, centre_y + 50))
+    rects.append((LI, centre_x - 100, centre_y - 100, centre_x + 100, centre_y + 100))
+    return {"rects": rects, "labels": [(MET1_PIN, centre_x, centre_y, net)]}
+
+
+def combine(*parts):
+    return {"rects": [rect for part in parts for rect in part["rects"]],
+            "labels": [label for part in parts for label in part["labels"]]}
