@@ -4,11 +4,11 @@ PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := pair_split pair_split_abba ring_nwell ring_sub
-NETLISTS := $(CELLS:%=netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard eurymatch/*.py)
 
-.PHONY: all setup netlists layouts check test clean
+.PHONY: all setup netlists views layouts check test clean
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts check
@@ -22,8 +22,12 @@ $(VENV)/.done: requirements.txt
 
 netlists: $(NETLISTS)
 
-netlist/%.spice: $(SOURCES) | setup
+build/netlist/%.spice: $(SOURCES) | setup
 	$(PY) -m eurymatch.build netlist $*
+
+# committed views, which sign-off compares with a fresh build
+views: netlists
+	cp $(NETLISTS) netlist/
 
 layouts: $(GDS)
 

@@ -18,7 +18,7 @@ def main(argv=None):
     for cell in args.cells:
         params = CELLS[cell]
         if args.view == "netlist":
-            path = Path("netlist") / f"{cell}.spice"
+            path = Path("build/netlist") / f"{cell}.spice"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(spice.netlist(params, cell))
         else:

@@ -84,3 +84,16 @@ Xp4 n3 b vsg pair
 X1 a m m m sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
 X2 b m m m sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
 .ends
+
+* Shared gate line and one shared well at terminal a
+.subckt fixed8well a b g
+X1 n1 g a a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X2 n2 g n1 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X3 n3 g n2 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X4 n4 g n3 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X5 n5 g n4 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X6 n6 g n5 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X7 n7 g n6 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+X8 b g n7 a sky130_fd_pr__pfet_01v8_lvt W=0.42 L=10
+.ends
+
