@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was read for failing cases before design work started, and again later by a second reader. Each row below gives the case, how severe it is, what was changed or why nothing was, and the test or run that covers it. Where the covering test belongs to a later step of the plan, the row names that step, and signoff/pending carries it until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - high
+     - With the halves placed A B B A over B A A B, M1a and M1b sit a row apart, so a centroid check per half fails on a clean build. Checked per side instead, AABB over BBAA still centres both sides and the AABB fault goes unseen.
+     - The four halves form a cross-coupled quad, A1 B1 B2 A2 over A2 B2 B1 A1, so every half is centred. Only mirrored patterns are accepted. The AABB fault is planted in the one-row group pair_split_abba.
+     - make check passes on pair_split and pair_split_abba with one member per half. Faults aabb_pattern and quad_row_copied fail the geometry check in ``signoff run``. tests/test_views.py, test_quad_centres_every_half and test_one_row_is_mirrored_per_half. tests/test_params.py, test_mirrored_patterns_only.
+   * - DR-2
+     - high
+     - A unity-gain follower after the folded cascode needs its node to swing 0.2 V divided by the follower slope, while the Vgs of nfet_03v3_nvt moves from -0.26 V to +0.28 V over size and corner. No follower size holds the node in its window at ss, 1.1 V, 0 C and at ff, 1.1 V, 85 C together.
+     - A class-A common-source second stage with Miller compensation. The folded-cascode node then moves by millivolts around the second-stage Vgs, and vref is a ground-referenced level near 0.4 V.
+     - Plan step 4 (the sizing code prints the input, output and folded-cascode windows at every corner and crossing) and step 6 (thd at ss, 1.1 V, 0 C and ff, 1.1 V, 85 C).
+   * - DR-3
+     - high
+     - A diode-connected pseudo-resistor pair conducts 8.1 pS at tt and 1.9 nS at ff, 85 C, so a 5 Hz high-pass moves to about 1.2 kHz and the 1 kHz gain drops to about 36 dB. THD fails there too.
+     - The feedback pseudo-resistor gates are biased from a replica carrying a fraction of the bias current, with f_lower held between 1 Hz and 50 Hz at every corner and under 100 Hz at every crossing. See SR-1 for the stacking.
+     - Plan step 3 (operating point of pseudo_res at 27 C and 85 C) and steps 4 and 6 (f_lower from the sizing code, closed_loop and thd at ff, 1.1 V, 85 C).
+   * - DR-4
+     - high
+     - The bias current scales as T/R(T), and res_xhigh_po falls by about 2.5e-3 per kelvin. A 2.8 uA typical design reaches 3.86 uA at 85 C and 4.49 uA with low resistors, past the 4 uA row.
+     - The current is budgeted as I_tt (T / 300 K) R_tt / R(T, corner), with a typical total of 2.35 uA and never more than 2.4 uA. Two folded branches are stated.
+     - Plan step 4 (op at ss, 1.1 V, 85 C in CI, compared with the sizing code) and step 7 (ff, 1.1 V, 85 C with low resistors in the crossings study).
+   * - DR-5
+     - medium
+     - At 10.89 mV um, 160 um2 per side gives 1.22 mV of sigma for the pair alone, and with sinks and load the total reaches about 5.5 mV at 3 sigma. Forty samples estimate sigma only within about 11 %.
+     - The input pair is at L 2 um (320 um2 per side, 0.86 mV sigma), the sinks have at least 50 um2 with degeneration, and the offset is budgeted device by device with 25 % margin to 6 mV.
+     - pair_split is drawn at W 160 um and L 2 um per side (tests/test_views.py, test_width_per_side_is_the_plan_size). Plan step 4 (offset with 40 seeds in CI) and step 7 (500 samples against the per-device sum).
+   * - DR-6
+     - medium
+     - Each folded branch carried 9 % of the sink current, so a 9 % error between the weak-inversion tail mirror and the sinks starves a branch, and that sample reads hundreds of millivolts of offset.
+     - The branch current exceeds 4 sigma of the tail-to-sink mismatch, with the tail mirror sized and degenerated for it.
+     - Plan step 7 (the 500-sample target prints the lowest folded-branch current of each sample).
+   * - DR-7
+     - medium
+     - A vref filter made of a pseudo-resistor and a MiM capacitor follows the leakage law of DR-3, so PSRR at 1 kHz falls to 43 dB at ss, 1.1 V, 85 C, and its noise reaches the input one to one.
+     - No separate filter. The non-inverting network returns Cin and Cf to vss and its pseudo-resistor to vref, which low-passes vref far below the high-pass corner.
+     - Plan step 6 (psrr and noise at ss, 1.1 V, 85 C with the full network).
+   * - DR-8
+     - medium
+     - The bias cell that makes vref sits inside the OTA, whose ports had no vref, so the non-inverting network could not reach it and LVS with pins could not match.
+     - The OTA exports vref, and the OTA benches tie inp to vref.
+     - Plan step 6 (preamp LVS with pins) and step 4 (the offset log shows v(inp) equal to v(vref)).
+   * - DR-9
+     - medium
+     - res_xhigh_po has generators for five widths only, and Magic extracts width-named subcircuits. A 1.0 um object would pass validation and fail in make, and a 0.69 um one would be netlisted under the bare name and extracted as sky130_fd_pr__res_xhigh_po_0p69.
+     - Only the five widths are accepted, and every view writes the width-named device.
+     - tests/test_params.py, test_res_width_not_in_table_refused (w = 1.0 raises ValueError) and test_res_width_named_device. Plan step 2 (LVS of res_array at 0.69 um).
+
+The first review also recomputed four budgets and left them as they were: input noise near 9 uVrms, loop stability, area near 0.06 mm2, and the half-width fault at 15 mV to 30 mV of offset. CI time is recorded in every CI run.
