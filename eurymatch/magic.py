@@ -1,5 +1,4 @@
-import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 
 from . import kit
 from .params import PairSplit, Ring
@@ -138,7 +137,9 @@ class PairLayout:
         self.per_place = params.fingers // 2
         self.rows = placement_rows(params.pattern)
         self.script = Script()
-        self.tracks = {}       # net -> list of track y
+        self.tracks = {}       # net to the y of each of its metal2 tracks
+        self.dummy_gates = []
+        self.track_left = 0.0
         self.content = None
 
     def finger_x(self, index, count):
@@ -208,18 +209,15 @@ class PairLayout:
             via1(script, (left + right) / 2, gate_y[PAIR_MEMBERS[member][0]])
 
         # dummy gates reach the n-well ring later
-        self.dummy_gates = getattr(self, "dummy_gates", [])
         for finger in list(range(dummies)) + list(range(count - dummies, count)):
             centre = self.finger_x(finger, count)
             self.dummy_gates.append((centre - half_gate, centre + half_gate, bar_near, sign))
 
         outer_stripe = self.stripe_x(count, count)
-        row_box = Box(-outer_stripe - WELL_OVER_STRIPE, min(bar_near, bar_far, bottom),
-                      outer_stripe + WELL_OVER_STRIPE, max(bar_near, bar_far, top))
-        row_box = row_box.union(Box(row_box.left, min(edge + sign * GATE_BAR_END, bottom),
-                                    row_box.right, max(edge + sign * GATE_BAR_END, top)))
+        row_box = Box(-outer_stripe - WELL_OVER_STRIPE, min(bar_far, bottom),
+                      outer_stripe + WELL_OVER_STRIPE, max(bar_far, top))
         self.content = row_box if self.content is None else self.content.union(row_box)
-        self.track_left = min(getattr(self, "track_left", 0.0), -outer_stripe - PAD_HALF_X)
+        self.track_left = min(self.track_left, -outer_stripe - PAD_HALF_X)
 
     def draw(self):
         script = self.script
@@ -261,7 +259,6 @@ class PairLayout:
         layers = {"nw": "m1", "vss": "m1"}
         for net in PAIR_PORTS:
             script.port(net, layers.get(net, "m3"), areas[net])
-        self.outline = sub_ring
         return finish(script, self.name, sub_ring)
 
     def groups(self):

@@ -18,7 +18,7 @@ Run the tests:
 
     make test
 
-`signoff run signoff/preamp.toml` then judges the build, and signoff/pending lists what is still open. After a change to a writer, `make views` refreshes the committed netlists in netlist/, which sign-off compares with a fresh build.
+Sign-off judges the build with the configuration signoff/preamp.toml, and signoff/pending lists every item that is still open with its reason. The committed netlists in netlist/ must equal a fresh build, which sign-off compares. The Makefile target views refreshes them after a change to a writer.
 
 ## Cells
 
@@ -40,4 +40,4 @@ The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate 
 | matched groups | eurymatch.magic | build/gds/CELL.json |
 | layout | Magic in batch | build/mag/CELL.mag, build/gds/CELL.gds |
 
-`make check` runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the gate centroids of the halves of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A half is told apart by its gate net and its drain net together.
+The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the gate centroids of the halves of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A half is told apart by its gate net and its drain net together.
