@@ -3,6 +3,7 @@ Case 1 gate bias sweep for f_lower, tt 27 C
 .include stacks.inc
 .include amps.inc
 .temp 27
+* The default gmin of 1 pS per junction is as large as the whole conductance a 1 Hz corner needs
 .option gmin=1e-16
 
 vref ref 0 0.4

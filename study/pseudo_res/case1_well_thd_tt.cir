@@ -2,6 +2,7 @@ Case 1 THD of the shared-well stack at 400 mVpp 1 kHz, tt 27 C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include stacks.inc
 .temp 27
+* The default gmin of 1 pS per junction is as large as the whole conductance a 1 Hz corner needs
 .option gmin=1e-16 reltol=1e-4
 
 vref ref 0 0.4

@@ -2,6 +2,7 @@ Case 1 gate bias sweep for the shared-well stack, tt 27 C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include stacks.inc
 .temp 27
+* The default gmin of 1 pS per junction is as large as the whole conductance a 1 Hz corner needs
 .option gmin=1e-16
 
 vref ref 0 0.4

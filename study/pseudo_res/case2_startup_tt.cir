@@ -2,6 +2,7 @@ Case 2 non-inverting input start-up through the pseudo-resistor, tt 27 C
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include stacks.inc
 .temp 27
+* The default gmin of 1 pS per junction is as large as the whole conductance a 1 Hz corner needs
 .option gmin=1e-16
 
 * Gate biases from case1_tune_tt.cir, f_lower 1 Hz and 50 Hz with Cf = 200 fF
@@ -42,6 +43,5 @@ foreach tag f8a t8a p4a f8b t8b p4b
   meas tran v100s_$tag find v(inp_$tag) at=100
   meas tran vend_$tag find v(inp_$tag) at=1000
 end
-wrdata /tmp/pr_study/case2_startup_tt.txt v(inp_f8a) v(inp_t8a) v(inp_p4a) v(inp_f8b) v(inp_t8b) v(inp_p4b)
 .endc
 .end
