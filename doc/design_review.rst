@@ -62,3 +62,38 @@ First review
      - tests/test_params.py, test_res_width_not_in_table_refused (w = 1.0 raises ValueError) and test_res_width_named_device. Plan step 2 (LVS of res_array at 0.69 um).
 
 The first review also recomputed four budgets and left them as they were: input noise near 9 uVrms, loop stability, area near 0.06 mm2, and the half-width fault at 15 mV to 30 mV of offset. CI time is recorded in every CI run.
+
+Second review
+-------------
+
+A second reader worked four cases from the plan and the specification without simulating. We ran the shortest simulation that could show each one where that served. The pseudo-resistor runs are in study/pseudo_res, with ideal sources and an ideal OTA around the stacks, at tt 27 C and ff 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - SR-1
+     - medium
+     - Claimed that series pseudo-resistor elements on one fixed gate line act as one long device, so THD at 400 mVpp reaches tens of percent whatever the stacking. The simulation does not bear that out. THD stays at or under 0.16 % at f_lower = 1 Hz. At f_lower = 50 Hz it is 1.5 % with one element and 1.7 % with eight elements in one shared well, and every fixed-gate stack rectifies and pulls the output DC down by up to 125 mV.
+     - The claim as stated is wrong, but the smaller fault is real. pseudo_res uses back-to-back pairs with a floating gate bias, which gave 0.081 % at 50 Hz with no DC shift, and its THD and output DC are simulated with the cell before layout.
+     - study/pseudo_res (case1_thd_tt_50hz.cir, case1_well_thd_tt.cir). Plan step 3, held in signoff/pending under eurymatch:cell:pseudo_res.
+   * - SR-2
+     - high
+     - After power-up the non-inverting input charges from 0 V to vref through its own pseudo-resistor into about 20.2 pF. With a fixed-gate stack set for f_lower = 1 Hz it took 125 s to reach 0.3 V and 182 s to settle within 10 mV, against 22 s and 59 s for a linear resistor of the same conductance. No row or bench shows this.
+     - The preamplifier gets a start-up mode that drives both pseudo-resistors into strong conduction until inp reaches vref. The start-up bench checks the output DC level and the 1 kHz gain within a stated time.
+     - study/pseudo_res (case2_startup_tt.cir). Plan step 6, held in signoff/pending under eurymatch:bench:startup.
+   * - SR-3
+     - medium
+     - The pseudo-resistor gates need a replica bias that follows a current, but the bias cell sits inside the OTA and the OTA's ports carry no such output. A second bias cell would break the 2.4 uA typical ceiling. Not simulated, because the fault is in the port table.
+     - The OTA port table gets a pseudo-resistor bias output, stated as a current or a voltage with its value and reference node, and the replica sits in one cell.
+     - Plan steps 4 and 5, held in signoff/pending under eurymatch:cell:ota.
+   * - SR-4
+     - high
+     - The centroid check told devices apart by gate net only, so it measured two centroids for four halves. A second quad row copied instead of mirrored puts M1a wholly in column 1 and M1b in column 4, yet both sides stay centred and the check passes.
+     - Each half is named by its gate and drain nets together in the group file, and all four centroids must coincide within one 5 nm step. The copied row is a planted fault.
+     - Fault quad_row_copied fails the geometry check in ``signoff run``. On a copy with that patch applied, make check put M1a at x = -13.74 um and M1b at x = +13.74 um. tests/test_views.py, test_layout_names_each_half_by_gate_and_drain.
