@@ -97,3 +97,45 @@ A second reader worked four cases from the plan and the specification without si
      - The centroid check told devices apart by gate net only, so it measured two centroids for four halves. A second quad row copied instead of mirrored puts M1a wholly in column 1 and M1b in column 4, yet both sides stay centred and the check passes.
      - Each half is named by its gate and drain nets together in the group file, and all four centroids must coincide within one 5 nm step. The copied row is a planted fault.
      - Fault quad_row_copied fails the geometry check in ``signoff run``. On a copy with that patch applied, make check put M1a at x = -13.74 um and M1b at x = +13.74 um. tests/test_views.py, test_layout_names_each_half_by_gate_and_drain.
+
+Review of the first primitives
+------------------------------
+
+The identification of each half by gate and drain net (SR-4), the pair_split ports with the n-well as its own port nw, the end dummies and the placement were reviewed against the plan and the specification by a reader who had no part in them. The reader worked headroom, dummies, capacitance and offset cases with short ngspice runs of its own, which are not committed. Where a case was then reproduced in the project, the row names that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - FP-1
+     - medium
+     - With one dummy at each row end, the inp halves hold the row-end places of the quad, and the kit's length-of-diffusion model puts the inp side 1.150 mV below the inn side at tt (1.130 mV to 1.158 mV at the three corners). The offset budget had no term for a mean.
+     - pair_split is drawn with three dummies at each row end, which leaves 0.418 mV at tt. The quad order of DR-1 stays as it is.
+     - study/lod (``python3 lod.py``), which reproduced the reader's figures. The 40-seed offset bench of plan step 4 does not see this term, because extraction carries no sa or sb.
+   * - FP-2
+     - medium
+     - Estimated from strap lengths, the inp gate wiring would carry about 3.25 fF more than inn, past the 5 % input-capacitance band.
+     - Not shown on the layout as drawn. Both gate tracks run the full row and reach a riser each, and ``signoff extract`` of pair_split gives 68.37 fF of wiring on inp and 68.03 fF on inn, 0.5 % apart.
+     - The input-capacitance check of plan step 3 measures the OTA input nets.
+   * - FP-3
+     - medium
+     - If the check took one side of a symmetric finger as its drain, alternate fingers would key on the tail and a correct quad would be flagged.
+     - Already handled. A gate belongs to a member when its gate net matches and either of its two diffusion nets is the member's drain.
+     - make check passes on pair_split. tests/test_geometry.py, test_gates_resolve_to_labelled_nets.
+   * - FP-4
+     - medium
+     - At the reference paper's 20 um by 2 um per half, the one-row cell has 5.17 mV of 3-sigma offset from the pair alone, past the 4.5 mV budget of the whole OTA.
+     - No fix. pair_split_abba tests the one-row pattern and is not the OTA's pair, which is drawn at the plan size. The README says so.
+     - Plan step 4 sizes the OTA from pair_split.
+   * - FP-5
+     - low
+     - With one diffusion per row, an odd finger count per place would join a drain to the tail or to the next drain.
+     - Already handled. pair_split refuses a finger count per half that is not a multiple of 4.
+     - tests/test_params.py, test_pair_split_rules (6 fingers raise ValueError).
+
+The reader found no fault in the input headroom. One half at 0.4 uA at ss, 1.1 V, 0 C leaves a vref ceiling of 0.478 V with the body on vdd and 0.505 V with the body on the tail, so the plan's vref near 0.4 V fits with either tie. A dummy with its gate on nw is off in both ties.

@@ -33,7 +33,7 @@ def test_pair_netlist():
     assert ".subckt pair_split inp inn d1a d1b d2a d2b tail nw vss" in lines
     assert "XM1a d1a inp tail nw sky130_fd_pr__pfet_01v8_lvt W=10 L=2 m=8" in lines
     assert "XM2b d2b inn tail nw sky130_fd_pr__pfet_01v8_lvt W=10 L=2 m=8" in lines
-    assert "XDUMMY tail nw tail nw sky130_fd_pr__pfet_01v8_lvt W=10 L=2 m=4" in lines
+    assert "XDUMMY tail nw tail nw sky130_fd_pr__pfet_01v8_lvt W=10 L=2 m=12" in lines
 
 
 def test_one_row_pair_has_two_dummies():

@@ -25,11 +25,11 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | cell | contents | ports |
 | --- | --- | --- |
 | pair_split | PMOS input pair, W 160 um and L 2 um per side in four halves, cross-coupled quad, inside an n-well ring and a substrate ring | inp inn d1a d1b d2a d2b tail nw vss |
-| pair_split_abba | the same pair at 20 um by 2 um per half, one mirrored row, with both rings | inp inn d1a d1b d2a d2b tail nw vss |
+| pair_split_abba | the same pair at the reference paper's 20 um by 2 um per half, one mirrored row, with both rings. It tests the one-row pattern and is not meant for the OTA, whose offset budget it cannot meet at that size | inp inn d1a d1b d2a d2b tail nw vss |
 | ring_nwell | n-tap and metal1 ring in an n-well | nw |
 | ring_sub | p-tap and metal1 ring | vss |
 
-The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in a dummy finger whose gate is on nw and whose source and drain are on the tail.
+The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
 
 ## Layout flow
 
