@@ -101,7 +101,7 @@ A second reader worked four cases from the plan and the specification without si
 Review of the first primitives
 ------------------------------
 
-The identification of each half by gate and drain net (SR-4), the pair_split ports with the n-well as its own port nw, the end dummies and the placement were reviewed against the plan and the specification by a reader who had no part in them. The reader worked headroom, dummies, capacitance and offset cases with short ngspice runs of its own, which are not committed. Where a case was then reproduced in the project, the row names that run.
+A reader who had no part in the work was given the plan, the specification and a short description of the change. The change covers the identification of each half by gate and drain net (SR-4), the pair_split ports with the n-well as its own port nw, the end dummies and the placement. The reader worked headroom, dummies, capacitance and offset cases with short ngspice runs of its own, which are not committed. Where a case was then reproduced in the project, the row names that run.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The identification of each half by gate and drain net (SR-4), the pair_split por
      - make check passes on pair_split. tests/test_geometry.py, test_gates_resolve_to_labelled_nets.
    * - FP-4
      - medium
-     - At the reference paper's 20 um by 2 um per half, the one-row cell has 5.17 mV of 3-sigma offset from the pair alone, past the 4.5 mV budget of the whole OTA.
+     - At the reference paper's 20 um by 2 um per half, the one-row cell has 80 um2 per side, so the pair alone gives 3 x sqrt(2) x 10.89 mV um / sqrt(80 um2) = 5.17 mV at 3 sigma. That is past the 4.5 mV budget of the whole OTA.
      - No fix. pair_split_abba tests the one-row pattern and is not the OTA's pair, which is drawn at the plan size. The README says so.
      - Plan step 4 sizes the OTA from pair_split.
    * - FP-5
