@@ -1,8 +1,14 @@
-from .params import PairSplit, Ring
+from .params import MirrorDegen, PairSplit, ResArray, Ring
 
 CELLS = {
     "pair_split": PairSplit(w=10, l=2, fingers=8, pattern="common_centroid_2d", dummies=3),
     "pair_split_abba": PairSplit(w=5, l=2, fingers=4, pattern="ABBA", dummies=1),
     "ring_nwell": Ring(tap="n", inner_w=20, inner_h=10),
     "ring_sub": Ring(tap="p", inner_w=20, inner_h=10),
+    "res_array": ResArray(w=0.69, l=33.4, names=("R2", "R3", "R4", "R5"), segments=2, pattern="ABBA", dummies=1),
+    "res_array_wide": ResArray(w=2.85, l=20, names=("R1", "R2"), segments=2, pattern="ABBA", dummies=1),
+    "mirror_degen": MirrorDegen(device="nfet_01v8_lvt", w=5, l=5, outputs=("d3a", "d3b", "d4a", "d4b"), ratio=8,
+                                fingers=2, pattern="ABBA", dummies=2, res_w=0.69, res_l=33.4, res_segments=2),
+    "mirror_degen_tail": MirrorDegen(device="pfet_01v8_lvt", w=10, l=7.5, outputs=("tail",), ratio=32, fingers=2,
+                                     pattern="ABBA", dummies=2, res_w=0.69, res_l=19.8, res_segments=1),
 }

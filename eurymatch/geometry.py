@@ -7,14 +7,15 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20),
 }
 METAL_STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 LABEL_DATATYPES = (5, 16)
 IMPLANTS = {"n": "nsdm", "p": "psdm"}
+KINDS = ("mos", "resistor")
 USAGE = "usage: python3 -m eurymatch.geometry GDS JSON [GDS JSON ...]"
 
 
@@ -29,18 +30,41 @@ class Gate:
     sd_nets: tuple
 
 
+@dataclass(eq=False)
+class Body:
+    box: db.Box
+    heads: dict  # net cluster id to net name
+
+
 # SPEC
 
-def require(item, what, fields):
+def require(item, what, fields, optional=None):
     if not isinstance(item, dict):
         raise CheckError(f"{what} is not an object")
-    for key, kind in fields.items():
+    for key in fields:
         if key not in item:
             raise CheckError(f"missing key '{key}' in {what}")
+    for key, kind in {**fields, **(optional or {})}.items():
+        if key not in item:
+            continue
         value = item[key]
         # bool is an int in Python, so a bare isinstance would accept true as a grid
         if isinstance(value, bool) or not isinstance(value, kind):
             raise CheckError(f"key '{key}' in {what} has the wrong type")
+
+
+def load_member(member, group):
+    require(member, f"member of group {group['name']}", {"name": str})
+    what = f"member {member['name']} of group {group['name']}"
+    if group["kind"] == "mos":
+        require(member, what, {"drain": str}, {"gate": str, "source": str})
+        return
+    require(member, what, {"ends": list})
+    ends = member["ends"]
+    if len(ends) != 2 or not all(isinstance(end, str) for end in ends):
+        raise CheckError(f"key 'ends' in {what} must list exactly two net names")
+    if ends[0] == ends[1]:
+        raise CheckError(f"key 'ends' in {what} names {ends[0]} twice")
 
 
 def load_spec(json_path):
@@ -64,10 +88,12 @@ def load_spec(json_path):
         if not group["members"]:
             raise CheckError(f"group {group['name']} has no members")
         names.add(group["name"])
+        group.setdefault("kind", "mos")
+        if group["kind"] not in KINDS:
+            raise CheckError(f"group {group['name']} has kind '{group['kind']}', "
+                             f"expected 'mos' or 'resistor'")
         for member in group["members"]:
-            require(member, f"member of group {group['name']}", {"name": str, "drain": str})
-            if "gate" in member and not isinstance(member["gate"], str):
-                raise CheckError(f"key 'gate' in member {member['name']} has the wrong type")
+            load_member(member, group)
 
     for ring in spec["rings"]:
         require(ring, "ring", {"name": str, "tap": str, "net": str, "encloses": list})
@@ -98,6 +124,7 @@ class Design:
         self.dbu = Fraction(repr(self.layout.dbu))
         self.extract()
         self.find_gates()
+        self.find_bodies()
 
     def top_cell(self, cell_name):
         tops = self.layout.top_cells()
@@ -122,12 +149,16 @@ class Design:
                   for name, numbers in LAYERS.items()}
         layers["sd"] = layers["diff"] - layers["poly"]
         self.l2n.register(layers["sd"], "sd")
+
+        # a poly resistor body must not short its two heads
+        layers["poly_wire"] = layers["poly"] - layers["polyres"]
+        self.l2n.register(layers["poly_wire"], "poly_wire")
         self.layers = layers
 
         # device terminals to li
-        for name in ("poly", "sd", "tap", "licon"):
+        for name in ("poly_wire", "sd", "tap", "licon"):
             self.l2n.connect(layers[name])
-        for name in ("poly", "sd", "tap"):
+        for name in ("poly_wire", "sd", "tap"):
             self.l2n.connect(layers[name], layers["licon"])
         self.l2n.connect(layers["licon"], layers["li"])
 
@@ -161,7 +192,25 @@ class Design:
             # source and drain are probed one dbu outside the vertical gate edges
             left = self.net_name("sd", db.Point(box.left - 1, middle))
             right = self.net_name("sd", db.Point(box.right + 1, middle))
-            self.gates.append(Gate(box, self.net_name("poly", inner_point(polygon)), (left, right)))
+            poly_net = self.net_name("poly_wire", inner_point(polygon))
+            self.gates.append(Gate(box, poly_net, (left, right)))
+
+    def find_bodies(self):
+        self.resistor_rows = list(self.region("urpm").each())
+        self.bodies = []
+        for polygon in (self.region("poly") & self.region("polyres")).merged().each():
+            box = polygon.bbox()
+            middle = box.center()
+
+            # heads are probed one dbu outside every edge, so a bar in either direction works
+            probes = (db.Point(middle.x, box.bottom - 1), db.Point(middle.x, box.top + 1),
+                      db.Point(box.left - 1, middle.y), db.Point(box.right + 1, middle.y))
+            heads = {}
+            for point in probes:
+                net = self.l2n.probe_net(self.layers["poly_wire"], point)
+                if net is not None:
+                    heads[net.cluster_id] = net.name or None
+            self.bodies.append(Body(box, heads))
 
 
 def inner_point(polygon):
@@ -173,9 +222,75 @@ def inner_point(polygon):
 
 
 def member_gates(gates, member):
-    gate = member.get("gate")
+    gate, source = member.get("gate"), member.get("source")
     return [item for item in gates
-            if (gate is None or item.poly_net == gate) and member["drain"] in item.sd_nets]
+            if (gate is None or item.poly_net == gate) and member["drain"] in item.sd_nets
+            and (source is None or source in item.sd_nets)]
+
+
+def follow_chain(carriers, body, entry, finish, dbu):
+    chain = []
+    while True:
+        place = f"body at x={microns(Fraction(body.box.center().x), dbu)} um"
+        if len(body.heads) != 2:
+            return None, f"{place} has {len(body.heads)} head nets, expected 2"
+        chain.append(body)
+        onward = next(key for key in body.heads if key != entry)
+        if body.heads[onward] == finish:
+            return chain, None
+
+        others = [item for item in carriers[onward] if item is not body]
+        if len(others) != 1:
+            net = body.heads[onward] or "an unnamed net"
+            return None, f"{place} leads to {net}, which carries {len(others)} other bodies, not 1"
+        if others[0] in chain:
+            return None, f"{place} leads back into its own chain"
+        body, entry = others[0], onward
+
+
+def resistor_chain(design, member):
+    start, finish = member["ends"]
+    carriers = {}
+    for body in design.bodies:
+        for key in body.heads:
+            carriers.setdefault(key, []).append(body)
+
+    chains, reasons = [], []
+    for body in design.bodies:
+        for key, name in body.heads.items():
+            if name == start:
+                chain, reason = follow_chain(carriers, body, key, finish, design.dbu)
+                if chain:
+                    chains.append(chain)
+                else:
+                    reasons.append(reason)
+    if len(chains) == 1:
+        return chains[0], None
+    if chains:
+        return None, f"{len(chains)} chains run from {start} to {finish}, expected exactly one"
+    if not reasons:
+        return None, f"no body has a head on {start}"
+    return None, "; ".join(reasons)
+
+
+def resolve(group, design):
+    parts, failures = {}, []
+    for member in group["members"]:
+        name = member["name"]
+        if group["kind"] == "resistor":
+            chain, reason = resistor_chain(design, member)
+            if chain:
+                parts[name] = chain
+            else:
+                failures.append(
+                    f"no resistor chain for member {name} in group {group['name']}: {reason}")
+        else:
+            gates = member_gates(design.gates, member)
+            if gates:
+                parts[name] = gates
+            else:
+                failures.append(f"no gate for member {name} in group {group['name']}")
+    return parts, failures
 
 
 def centroid(boxes):
@@ -193,17 +308,11 @@ def microns(value, dbu):
 
 # CHECKS
 
-def check_centroids(spec, design, grid):
+def check_centroids(spec, members, design, grid):
     failures = []
     for group in spec["groups"]:
-        centres = {}
-        for member in group["members"]:
-            boxes = [gate.box for gate in member_gates(design.gates, member)]
-            if boxes:
-                centres[member["name"]] = centroid(boxes)
-            else:
-                failures.append(f"no gate for member {member['name']} in group {group['name']}")
-
+        centres = {name: centroid([part.box for part in parts])
+                   for name, parts in members[group["name"]].items()}
         names = list(centres)
         for position, first in enumerate(names):
             for second in names[position + 1:]:
@@ -217,25 +326,31 @@ def check_centroids(spec, design, grid):
     return failures
 
 
-def check_dummies(spec, design):
+def check_dummies(spec, members, design):
     failures = []
     for group in spec["groups"]:
         owners = {}
-        for member in group["members"]:
-            for gate in member_gates(design.gates, member):
-                owners.setdefault(gate, member["name"])
+        for name, parts in members[group["name"]].items():
+            for part in parts:
+                owners.setdefault(part, name)
 
-        for row in design.rows:
-            in_row = [gate for gate in design.gates if row.inside(gate.box.center())]
-            if not any(gate in owners for gate in in_row):
+        # MOS rows are diffusion, resistor rows are urpm
+        if group["kind"] == "resistor":
+            rows, items, noun = design.resistor_rows, design.bodies, "body"
+        else:
+            rows, items, noun = design.rows, design.gates, "gate"
+
+        for row in rows:
+            in_row = [item for item in items if row.inside(item.box.center())]
+            if not any(item in owners for item in in_row):
                 continue
-            in_row.sort(key=lambda gate: gate.box.left + gate.box.right)
-            for end, gate in (("left", in_row[0]), ("right", in_row[-1])):
-                if gate in owners:
+            in_row.sort(key=lambda item: item.box.left + item.box.right)
+            for end, item in (("left", in_row[0]), ("right", in_row[-1])):
+                if item in owners:
                     failures.append(
-                        f"missing end dummy: group {group['name']}: {end} end gate at x="
-                        f"{microns(Fraction(gate.box.center().x), design.dbu)} um is member "
-                        f"{owners[gate]}")
+                        f"missing end dummy: group {group['name']}: {end} end {noun} at x="
+                        f"{microns(Fraction(item.box.center().x), design.dbu)} um is member "
+                        f"{owners[item]}")
     return failures
 
 
@@ -249,7 +364,7 @@ def encloses(polygon, box):
     return False
 
 
-def check_ring(ring, design, met1, groups):
+def check_ring(ring, design, met1, members):
     name = ring["name"]
     taps = (design.region("tap") & design.region(IMPLANTS[ring["tap"]])).merged()
     closed = [polygon for polygon in taps.each() if polygon.holes()]
@@ -264,11 +379,11 @@ def check_ring(ring, design, met1, groups):
 
     target = db.Box()
     for group in ring["encloses"]:
-        for member in groups[group]["members"]:
-            for gate in member_gates(design.gates, member):
-                target += gate.box
+        for parts in members[group].values():
+            for part in parts:
+                target += part.box
     if ring["encloses"] and target.empty():
-        return f"cannot check: ring {name}: enclosed groups have no gates"
+        return f"cannot check: ring {name}: enclosed groups have no gates or resistor bodies"
 
     fault = "met1 over the tap ring has no hole"
     for tap in on_net:
@@ -283,10 +398,9 @@ def check_ring(ring, design, met1, groups):
     return f"ring not closed: {name}: {fault}"
 
 
-def check_rings(spec, design):
-    groups = {group["name"]: group for group in spec["groups"]}
+def check_rings(spec, members, design):
     met1 = design.region("met1")
-    results = (check_ring(ring, design, met1, groups) for ring in spec["rings"])
+    results = (check_ring(ring, design, met1, members) for ring in spec["rings"])
     return [result for result in results if result]
 
 
@@ -309,8 +423,12 @@ def run(gds_path, json_path):
         return cell, problems
 
     grid = Fraction(str(spec["grid_um"])) / design.dbu
-    return cell, (check_centroids(spec, design, grid) + check_dummies(spec, design)
-                  + check_rings(spec, design))
+    members = {}
+    for group in spec["groups"]:
+        members[group["name"]], missing = resolve(group, design)
+        problems += missing
+    return cell, (problems + check_centroids(spec, members, design, grid)
+                  + check_dummies(spec, members, design) + check_rings(spec, members, design))
 
 
 def check(gds_path, json_path):

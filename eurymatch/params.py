@@ -49,15 +49,19 @@ def _check_mos(device, w, l):
         _refuse("w", f"{w} um is outside {rule['wmin']} to {rule['wmax']} um for {device}")
 
 
+def _check_res(w, l, names=("w", "l")):
+    if w not in kit.RES_WIDTHS:
+        widths = ", ".join(str(width) for width in kit.RES_WIDTHS)
+        _refuse(names[0], f"{w} um is not a res_xhigh_po width ({widths} um)")
+    if not kit.RES_LMIN <= l <= kit.RES_LMAX:
+        _refuse(names[1], f"{l} um is outside {kit.RES_LMIN} to {kit.RES_LMAX} um for res_xhigh_po")
+
+
 def _check_size(device, w, l):
     if device in kit.MOS:
         _check_mos(device, w, l)
     elif device == "res_xhigh_po":
-        if w not in kit.RES_WIDTHS:
-            widths = ", ".join(str(width) for width in kit.RES_WIDTHS)
-            _refuse("w", f"{w} um is not a res_xhigh_po width ({widths} um)")
-        if not kit.RES_LMIN <= l <= kit.RES_LMAX:
-            _refuse("l", f"{l} um is outside {kit.RES_LMIN} to {kit.RES_LMAX} um for res_xhigh_po")
+        _check_res(w, l)
     else:
         for name, value in (("w", w), ("l", l)):
             if not kit.MIM_MIN <= value <= kit.MIM_MAX:
@@ -132,3 +136,136 @@ class Ring:
             _refuse("inner_w" if self.inner_w <= 0 else "inner_h", "the inner box must have a positive size")
         if self.width < 0.6:
             _refuse("width", f"{self.width} um is narrower than the 0.6 um that holds contacts and metal1")
+
+
+def mirrored_sequence(names, count, pattern, centre=()):
+    """count places of each name about centre, reading the same backwards, so every name is centred.
+
+    ABBA alternates the order of the names from block to block, interdigitated repeats it.
+    An odd count works for a single name only, whose odd place goes in the middle of centre.
+    """
+    if count % 2 and (len(names) != 1 or len(centre) % 2):
+        raise ValueError(f"{count} places of {len(names)} names cannot be mirrored about the centre")
+    half = []
+    for block in range(count // 2):
+        forward = pattern == "interdigitated" or block % 2 == 0
+        half += list(names) if forward else list(reversed(names))
+    middle = list(centre)
+    if count % 2:
+        middle[len(middle) // 2:len(middle) // 2] = list(names)
+    return half + middle + list(reversed(half))
+
+
+
+@dataclass(frozen=True, kw_only=True)
+class ResArray(Primitive):
+    """Matched res_xhigh_po resistors in one row, each a series chain of equal segments."""
+
+    device: str = "res_xhigh_po"
+    names: tuple = ("R1", "R2")
+    segments: int = 2                # per resistor
+    pattern: str = "ABBA"
+    dummies: int = 1
+
+    def __post_init__(self):
+        super().__post_init__()
+        if self.device != "res_xhigh_po":
+            _refuse("device", f"{self.device} is not res_xhigh_po")
+        if self.pattern not in ("ABBA", "interdigitated"):
+            _refuse("pattern", f"{self.pattern} is not a one-row placement (ABBA or interdigitated)")
+        if not self.names or len(set(self.names)) != len(self.names) or not all(
+                isinstance(name, str) and name.isidentifier() for name in self.names):
+            _refuse("names", f"{self.names!r} must be distinct resistor names")
+        _positive_int("segments", self.segments)
+        if self.segments % 2 and len(self.names) > 1:
+            _refuse("segments", f"{self.segments} segments per resistor cannot be split evenly about the centre")
+        if self.fingers != 1 or self.multiplier != 1:
+            _refuse("multiplier", "res_array repeats segments, so fingers and multiplier must be 1")
+
+    def sequence(self):
+        """Owner of every segment from left to right, None for a dummy."""
+        placed = mirrored_sequence(self.names, self.segments, self.pattern)
+        return [None] * self.dummies + placed + [None] * self.dummies
+
+    def terminals(self, name):
+        return f"{name.lower()}a", f"{name.lower()}b"
+
+
+@dataclass(frozen=True, kw_only=True)
+class MirrorDegen(Primitive):
+    """Source-degenerated mirror: a diode-connected reference and outputs of ratio times its units.
+
+    Each unit is one finger of w by l. outputs names the drain nets, and the device and source
+    of each output follow from it (d3a gives M3a and s3a, tail gives Mtail and stail). Each
+    output's resistor is res_segments segments of res_l in series, the reference's ratio times as many.
+    """
+
+    device: str = "nfet_01v8_lvt"
+    outputs: tuple = ("d3a", "d3b", "d4a", "d4b")
+    ratio: int = 8
+    fingers: int = 2                 # per placement of an output
+    pattern: str = "ABBA"
+    dummies: int = 1
+    res_w: float = 0.69
+    res_l: float = 10.0
+    res_segments: int = 2
+    res_dummies: int = 1
+
+    def __post_init__(self):
+        super().__post_init__()
+        if self.device not in kit.MOS:
+            _refuse("device", f"{self.device} is not a transistor")
+        if self.pattern not in ("ABBA", "interdigitated"):
+            _refuse("pattern", f"{self.pattern} is not a one-row placement (ABBA or interdigitated)")
+        if not self.outputs or len(set(self.outputs)) != len(self.outputs) or not all(
+                isinstance(net, str) and net.isidentifier() and net not in ("g", "vss", "vdd") for net in self.outputs):
+            _refuse("outputs", f"{self.outputs!r} must be distinct drain net names other than g, vss and vdd")
+        _positive_int("ratio", self.ratio)
+        if self.fingers % 2:
+            _refuse("fingers", f"{self.fingers} fingers per placement must be even to share the source stripes")
+        if self.ratio % (2 * self.fingers):
+            _refuse("ratio", f"a ratio of {self.ratio} units does not split into an even number of "
+                    f"{self.fingers}-finger placements about the reference")
+        if self.multiplier != 1:
+            _refuse("multiplier", "mirror_degen repeats fingers, not instances, so multiplier must be 1")
+        object.__setattr__(self, "res_w", _number("res_w", self.res_w))
+        object.__setattr__(self, "res_l", _number("res_l", self.res_l))
+        _check_res(self.res_w, self.res_l, ("res_w", "res_l"))
+        _positive_int("res_segments", self.res_segments)
+        if self.res_segments % 2 and len(self.outputs) > 1:
+            _refuse("res_segments", f"{self.res_segments} segments per output cannot be split evenly about the centre")
+        _positive_int("res_dummies", self.res_dummies)
+
+    @property
+    def polarity(self):
+        return kit.MOS[self.device]["polarity"]
+
+    @property
+    def rail(self):
+        """Net of the bulk, the dummy gates and the resistor bodies' substrate."""
+        return "vss" if self.polarity == "n" else "vdd"
+
+    @staticmethod
+    def suffix(net):
+        return net[1:] if net.startswith("d") else net
+
+    def device_name(self, net):
+        return f"M{self.suffix(net)}"
+
+    def source(self, net):
+        return f"s{self.suffix(net)}"
+
+    def resistor_name(self, net):
+        return f"R{self.suffix(net)}"
+
+    def placements(self):
+        """(drain net, fingers) of every placement from left to right; g is the reference."""
+        count = self.ratio // self.fingers
+        names = mirrored_sequence(self.outputs, count, self.pattern, centre=["g"])
+        return [(net, 1 if net == "g" else self.fingers) for net in names]
+
+    def resistor_sequence(self):
+        """Drain net whose resistor owns each segment from left to right, None for a dummy."""
+        centre = ["g"] * (self.ratio * self.res_segments)
+        placed = mirrored_sequence(self.outputs, self.res_segments, self.pattern, centre=centre)
+        return [None] * self.res_dummies + placed + [None] * self.res_dummies

@@ -1,4 +1,7 @@
-from .params import PairSplit, Ring
+from collections import Counter
+
+from . import kit
+from .params import MirrorDegen, PairSplit, ResArray, Ring
 
 
 def _title(name, params):
@@ -27,9 +30,68 @@ def ring(params: Ring, name):
     return "\n".join([_title(name, params), f".subckt {name} {net}", f".ends {name}"]) + "\n"
 
 
+def chain(name, first, second, count, substrate, model, length):
+    """count equal segments in series from first to second."""
+    nets = [first] + [f"{name}_{index}" for index in range(1, count)] + [second]
+    return [f"X{name}_{index + 1} {nets[index]} {nets[index + 1]} {substrate} {model} L={length:g}"
+            for index in range(count)]
+
+
+def res_dummies(count, net, model, length):
+    return [f"XRDUMMY{index + 1} {net} {net} {net} {model} L={length:g}" for index in range(count)]
+
+
+def res_array(params: ResArray, name):
+    ports = [net for resistor in params.names for net in params.terminals(resistor)]
+    lines = [_title(name, params), f".subckt {name} {' '.join(ports)} vss"]
+    for resistor in params.names:
+        lines += chain(resistor, *params.terminals(resistor), params.segments, "vss", params.model, params.l)
+    lines += res_dummies(2 * params.dummies, "vss", params.model, params.l)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def mirror_degen(params: MirrorDegen, name):
+    rail = params.rail
+    mos = f"{params.model} W={params.w:g} L={params.l:g}"
+    res_model = kit.model_name("res_xhigh_po", params.res_w)
+    ports = ["g", *params.outputs, "vdd", "vss"] if rail == "vdd" else ["g", *params.outputs, "vss"]
+    lines = [_title(name, params), f".subckt {name} {' '.join(ports)}"]
+
+    # devices
+    lines.append(f"XMref g g sref {rail} {mos} m=1")
+    for net in params.outputs:
+        lines.append(f"X{params.device_name(net)} {net} g {params.source(net)} {rail} {mos} m={params.ratio}")
+
+    # an off finger wherever two neighbouring placements would share a stripe on different nets
+    breaks, last = Counter(), None
+    for net, fingers in params.placements():
+        source, drain = ("sref", "g") if net == "g" else (params.source(net), net)
+        if last is not None and last != source:
+            breaks[tuple(sorted((last, source)))] += 1
+        last = drain if fingers % 2 else source
+    for index, ((left, right), count) in enumerate(sorted(breaks.items())):
+        lines.append(f"XISO{index + 1} {left} {rail} {right} {rail} {mos} m={count}")
+
+    # end dummies, shorted to the stripe they stand beside
+    first_source = params.source(params.placements()[0][0])
+    lines.append(f"XDUMMY {first_source} {rail} {first_source} {rail} {mos} m={2 * params.dummies}")
+
+    # degeneration
+    lines += chain("Rref", "sref", rail, params.ratio * params.res_segments, rail, res_model, params.res_l)
+    for net in params.outputs:
+        lines += chain(params.resistor_name(net), params.source(net), rail, params.res_segments, rail,
+                       res_model, params.res_l)
+    lines += res_dummies(2 * params.res_dummies, rail, res_model, params.res_l)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen}
+
+
 def netlist(params, name):
-    if isinstance(params, PairSplit):
-        return pair_split(params, name)
-    if isinstance(params, Ring):
-        return ring(params, name)
-    raise TypeError(f"no netlist writer for {type(params).__name__}")
+    writer = WRITERS.get(type(params))
+    if writer is None:
+        raise TypeError(f"no netlist writer for {type(params).__name__}")
+    return writer(params, name)

@@ -17,6 +17,11 @@ _loader.loader.exec_module(layouts)
 
 A_FINGERS = (1, 4)
 B_FINGERS = (2, 3)
+REF_FINGERS = (1, 6)
+M1_FINGERS = (3, 4)
+ISOLATION_FINGERS = (2, 5)
+REFERENCE = {"name": "REF", "gate": "g", "drain": "g", "source": "sref"}
+OUTPUT = {"name": "M1", "gate": "g", "drain": "d1", "source": "s1"}
 
 
 # FIXTURE BUILDING
@@ -39,6 +44,15 @@ def write_gds(path, cell_name, description):
 def pair(fingers=layouts.PAIR_FINGERS, nets=layouts.PAIR_NETS, ring=None, **row_options):
     return layouts.combine(layouts.row(fingers, nets, **row_options),
                            ring if ring is not None else layouts.ring())
+
+
+def mirror(**row_options):
+    return layouts.row(layouts.MIRROR_FINGERS, layouts.MIRROR_NETS, **row_options)
+
+
+def resistors(segments=layouts.MIRRORED_SEGMENTS, ring=None, **row_options):
+    return layouts.combine(layouts.resistor_row(segments, **row_options),
+                           ring if ring is not None else layouts.ring(inner=layouts.RESISTOR_FRAME))
 
 
 @pytest.fixture
@@ -147,6 +161,117 @@ def test_member_with_no_gate_fails(build):
     assert_fails(geometry.check(gds, spec("missing_gate")), "no gate for member")
 
 
+# DEGENERATED MIRROR
+
+def test_mirror_members_told_apart_by_drain_and_source(build):
+    gds = build(mirror(), "degenerated_mirror")
+    design = geometry.Design(gds, "degenerated_mirror")
+    assert geometry.member_gates(design.gates, REFERENCE) == [design.gates[i] for i in REF_FINGERS]
+    assert geometry.member_gates(design.gates, OUTPUT) == [design.gates[i] for i in M1_FINGERS]
+
+    # isolation fingers sit between two member sources and belong to no member
+    isolation = [(design.gates[i].poly_net, set(design.gates[i].sd_nets)) for i in ISOLATION_FINGERS]
+    assert isolation == [("vss", {"sref", "s1"})] * 2
+    assert geometry.check(gds, spec("degenerated_mirror")) == []
+
+
+def test_mirror_centroid_matches_hand_calculation(build):
+    design = geometry.Design(build(mirror(), "degenerated_mirror"), "degenerated_mirror")
+
+    # finger i spans x 300 + 450 i .. 450 + 450 i over y 0..500, and equal fingers average centres
+    for member, fingers in ((REFERENCE, REF_FINGERS), (OUTPUT, M1_FINGERS)):
+        expected_x = sum(375 + 450 * index for index in fingers) / len(fingers)
+        assert expected_x == 1950.0
+        boxes = [gate.box for gate in geometry.member_gates(design.gates, member)]
+        assert geometry.centroid(boxes) == (1950, 250)
+
+
+@pytest.mark.parametrize("finger", [REF_FINGERS[0], M1_FINGERS[0]], ids=["REF_off", "M1_off"])
+def test_mirror_finger_moved_fails(build, finger):
+    # one of two equal fingers moved by 12 nm moves its member by 6 nm
+    gds = build(mirror(shifts={finger: 12}), "degenerated_mirror")
+    assert_fails(geometry.check(gds, spec("degenerated_mirror")), "centroid mismatch")
+
+
+def test_mirror_wrong_source_finds_no_gate(build):
+    gds = build(mirror(), "degenerated_mirror")
+    assert_fails(geometry.check(gds, spec("mirror_wrong_source")), "no gate for member M1")
+
+
+# RESISTORS
+
+def test_resistor_body_does_not_conduct(build):
+    design = geometry.Design(build(resistors(), "resistor_row"), "resistor_row")
+    heads = [sorted(name or "" for name in body.heads.values()) for body in design.bodies]
+    assert heads == [["", ""], ["", "ra1"], ["", "rb1"], ["", "rb2"], ["", "ra2"], ["", ""]]
+    assert len(design.resistor_rows) == 1
+
+
+def test_mirrored_resistors_pass(build):
+    assert geometry.check(build(resistors(), "resistor_row"), spec("resistor_row")) == []
+
+
+def test_resistor_centroid_matches_hand_calculation(build):
+    design = geometry.Design(build(resistors(), "resistor_row"), "resistor_row")
+
+    # segment i spans x 1000 i .. 1000 i + 350 over y 0..2000; R1 is on i = 1, 4 and R2 on i = 2, 3
+    expected = {"R1": ((1175 + 4175) / 2, 1000), "R2": ((2175 + 3175) / 2, 1000)}
+    assert expected["R1"] == expected["R2"] == (2675, 1000)
+    for name, ends in (("R1", ["ra1", "ra2"]), ("R2", ["rb1", "rb2"])):
+        chain, reason = geometry.resistor_chain(design, {"name": name, "ends": ends})
+        assert reason is None and len(chain) == 2
+        assert geometry.centroid([body.box for body in chain]) == expected[name]
+
+
+def test_copied_resistors_fail(build):
+    # R1 on segments 1 and 3, R2 on 2 and 4, so R2 sits one 1 um pitch to the right
+    gds = build(resistors(layouts.COPIED_SEGMENTS), "resistor_row")
+    failures = geometry.check(gds, spec("resistor_row"))
+    assert_fails(failures, "centroid mismatch")
+    assert "R1 at (2.1750, 1.0000) um and R2 at (3.1750, 1.0000) um" in failures[0]
+
+
+@pytest.mark.parametrize("segment", [1, 2], ids=["R1_off", "R2_off"])
+def test_resistor_segment_moved_fails(build, segment):
+    # one of two equal segments moved by 12 nm moves its resistor by 6 nm
+    gds = build(resistors(shifts={segment: 12}), "resistor_row")
+    assert_fails(geometry.check(gds, spec("resistor_row")), "centroid mismatch")
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_resistor_end_body_member_fails(build, end):
+    segments = layouts.MIRRORED_SEGMENTS[1:] if end == "left" else layouts.MIRRORED_SEGMENTS[:-1]
+    failures = geometry.check(build(resistors(segments), "resistor_row"), spec("resistor_row"))
+    assert_fails(failures, "missing end dummy")
+    assert f"{end} end body" in failures[0] and "member R1" in failures[0]
+
+
+def test_resistor_chain_with_missing_join_fails(build):
+    gds = build(resistors(unjoined=("A",)), "resistor_row")
+    failures = geometry.check(gds, spec("resistor_row"))
+    assert_fails(failures, "no resistor chain for member R1 in group res")
+    assert "unnamed net" in failures[0]
+
+
+def test_resistor_join_touching_third_body_fails(build):
+    # stretch the top join of R1 (segments 1 and 4) to the head of the dummy on segment 5
+    dummy = 5 * layouts.SEGMENT_PITCH + layouts.SEGMENT_WIDTH // 2
+    head = layouts.BODY_LENGTH + layouts.HEAD_LENGTH // 2
+    joined = dummy - layouts.SEGMENT_PITCH
+    branch = {"rects": [(layouts.MCON, dummy - 50, head - 50, dummy + 50, head + 50),
+                        (layouts.MET1, joined - 100, head - 150, dummy + 100, head + 150)],
+              "labels": []}
+    gds = build(layouts.combine(resistors(), branch), "resistor_row")
+    failures = geometry.check(gds, spec("resistor_row"))
+    assert_fails(failures, "no resistor chain for member R1 in group res")
+    assert "carries 2 other bodies" in failures[0]
+
+
+def test_ring_beside_resistors_fails(build):
+    gds = build(resistors(ring=layouts.ring(inner=(7000, -1200, 9000, 3200))), "resistor_row")
+    assert_fails(geometry.check(gds, spec("resistor_row")), "ring not closed")
+
+
 # END DUMMIES
 
 @pytest.mark.parametrize("end", ["left", "right"])
@@ -211,6 +336,16 @@ def test_missing_json_fails(build, tmp_path):
 def test_bad_json_fails(build, name):
     failures = geometry.check(build(pair()), spec(name))
     assert_fails(failures, "cannot check")
+
+
+@pytest.mark.parametrize("name, key", [
+    ("resistor_no_ends", "'ends'"), ("resistor_three_ends", "'ends'"),
+    ("resistor_ends_type", "'ends'"), ("resistor_ends_string", "'ends'"),
+    ("unknown_kind", "kind"), ("source_type", "'source'"), ("mos_no_drain", "'drain'")])
+def test_bad_group_entry_fails(build, name, key):
+    failures = geometry.check(build(resistors(), "resistor_row"), spec(name))
+    assert_fails(failures, "cannot check")
+    assert key in failures[0]
 
 
 def test_missing_key_is_named(build):

@@ -1,6 +1,7 @@
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 LI = (67, 20)
 LI_LABEL = (67, 5)
@@ -8,6 +9,7 @@ MCON = (67, 44)
 MET1 = (68, 20)
 MET1_PIN = (68, 16)
 PSDM = (94, 20)
+URPM = (79, 20)
 
 SD_WIDTH = 300
 ROW_TOP = 500
@@ -21,6 +23,24 @@ PAIR_NETS = ["vdd", "d1", "s", "d2", "s", "d1", "vdd"]
 # M1 has one narrow and one wide finger on the shared drain d1
 HAND_FINGERS = [("vdd", 150), ("inp", 150), ("inp", 300), ("vdd", 150)]
 HAND_NETS = ["vdd", "s", "d1", "s", "vdd"]
+
+# dummy, REF, iso, M1, M1, iso, REF, dummy; one gate net, members told apart by drain and source
+MIRROR_FINGERS = [("vss", 150), ("g", 150), ("vss", 150), ("g", 150),
+                  ("g", 150), ("vss", 150), ("g", 150), ("vss", 150)]
+MIRROR_NETS = ["vss", "g", "sref", "s1", "d1", "s1", "sref", "g", "vss"]
+
+SEGMENT_WIDTH = 350
+SEGMENT_PITCH = 1000
+BODY_LENGTH = 2000
+HEAD_LENGTH = 500
+MARKER_OVERHANG = 50
+
+# two resistors of two segments each, A joined at the top and B at the bottom
+RESISTOR_ENDS = {"A": ("ra1", "ra2"), "B": ("rb1", "rb2")}
+JOIN_SIDES = {"A": "top", "B": "bottom"}
+MIRRORED_SEGMENTS = ["dummy", "A", "B", "B", "A", "dummy"]
+COPIED_SEGMENTS = ["dummy", "A", "B", "A", "B", "dummy"]
+RESISTOR_FRAME = (-800, -1200, 6150, 3200)
 
 RING_FRAME = (-500, -500, 3500, 1300)
 RING_WIDTH = 300
@@ -60,6 +80,41 @@ def row(fingers, nets, shifts=None, extend_bottom=None):
         rects.append((LI, centre - 80, 170, centre + 80, 330))
         rects.append((MET1, centre - 80, 150, centre + 80, 350))
         labels.append((MET1_PIN, centre, 250, net))
+    return {"rects": rects, "labels": labels}
+
+
+def resistor_row(segments, shifts=None, unjoined=()):
+    """Vertical res_xhigh_po segments under one urpm row, joined in series on met1."""
+    shifts = shifts or {}
+    rects, labels = [], []
+    lefts = [index * SEGMENT_PITCH + shifts.get(index, 0) for index in range(len(segments))]
+    heads = {"bottom": -HEAD_LENGTH // 2, "top": BODY_LENGTH + HEAD_LENGTH // 2}
+
+    # poly bars, body markers and head contacts
+    for left in lefts:
+        centre = left + SEGMENT_WIDTH // 2
+        rects.append((POLY, left, -HEAD_LENGTH, left + SEGMENT_WIDTH, BODY_LENGTH + HEAD_LENGTH))
+        rects.append((POLY_RES, left - MARKER_OVERHANG, 0, left + SEGMENT_WIDTH + MARKER_OVERHANG,
+                      BODY_LENGTH))
+        for y in heads.values():
+            rects.append((LICON, centre - 50, y - 50, centre + 50, y + 50))
+            rects.append((LI, centre - 100, y - 150, centre + 100, y + 150))
+    rects.append((URPM, lefts[0] - 200, -HEAD_LENGTH - 200,
+                  lefts[-1] + SEGMENT_WIDTH + 200, BODY_LENGTH + HEAD_LENGTH + 200))
+
+    # series joins and terminal labels
+    for name, (first_end, last_end) in RESISTOR_ENDS.items():
+        first, last = [left + SEGMENT_WIDTH // 2
+                       for left, segment in zip(lefts, segments) if segment == name]
+        join = JOIN_SIDES[name]
+        free = heads["top" if join == "bottom" else "bottom"]
+        labels.append((LI_LABEL, first, free, first_end))
+        labels.append((LI_LABEL, last, free, last_end))
+        y = heads[join]
+        for centre in (first, last):
+            rects.append((MCON, centre - 50, y - 50, centre + 50, y + 50))
+        if name not in unjoined:
+            rects.append((MET1, first - 100, y - 150, last + 100, y + 150))
     return {"rects": rects, "labels": labels}
 
 

@@ -1,0 +1,14 @@
+from ..params import MirrorDegen, PairSplit, ResArray, Ring
+from . import mirror, pair, resistor, ring
+from .pair import MEMBERS as PAIR_MEMBERS
+from .pair import placement_rows
+
+WRITERS = {PairSplit: pair.layout, Ring: ring.layout, ResArray: resistor.layout, MirrorDegen: mirror.layout}
+
+
+def layout(params, name):
+    """Tcl script and matched-group description for one cell."""
+    writer = WRITERS.get(type(params))
+    if writer is None:
+        raise TypeError(f"no layout writer for {type(params).__name__}")
+    return writer(params, name)

@@ -1,0 +1,53 @@
+import difflib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def make(out, header, edits):
+    """Write a patch for each (file, old text, new text) edit, from the sources as they stand."""
+    text = header.rstrip("\n") + "\nWritten by tests/faults/make_patches.py from the current sources.\n\n"
+    files = {}
+    for file, old, new in edits:
+        files.setdefault(file, (ROOT / file).read_text())
+        before = files[file]
+        assert before.count(old) == 1, (file, old)
+        files[file] = before.replace(old, new)
+    for file, after in files.items():
+        before = (ROOT / file).read_text()
+        text += "".join(difflib.unified_diff(before.splitlines(True), after.splitlines(True), f"a/{file}", f"b/{file}"))
+    (ROOT / out).write_text(text)
+
+
+P = "eurymatch/magic/pair.py"; D = "eurymatch/magic/draw.py"; R = "eurymatch/magic/row.py"; M = "eurymatch/magic/mirror.py"; PA = "eurymatch/params.py"
+make("tests/faults/aabb_pattern.patch", """Deliberate test bug: the one-row placement of pair_split_abba becomes AABB (both places of
+each half side by side), so no half is centred on the row. The geometry check must catch it.""",
+     [(P, "    return [first + list(reversed(first))]", "    return [sorted(first + first)]")])
+make("tests/faults/quad_row_copied.patch", """Deliberate test bug: the second row of the cross-coupled quad repeats the first row instead
+of mirroring it. Each side is still centred by gate net, but no half is. The geometry check must catch it.""",
+     [(P, "        return [first, list(reversed(first))]", "        return [first, list(first)]")])
+make("tests/faults/broken_ring.patch", """Deliberate test bug: the top side of every guard ring stops short of its right corner, so the
+tap and metal1 loops are open. The geometry check must catch it.""",
+     [(D, "        Box(outer.left, inner.top, outer.right, outer.top),", "        Box(outer.left, inner.top, inner.right - 1.0, outer.top),"),
+      (D, '        ("h", centre.top, centre.left, centre.right),', '        ("h", centre.top, centre.left, centre.right - 1.5),')])
+make("tests/faults/missing_end_dummy.patch", """Deliberate test bug: the row generator leaves out the dummy finger at the right end of every
+matched transistor row. The geometry check must catch it.""",
+     [(R, '''        self.fingers = ["dummy"] * dummies + fingers + ["dummy"] * dummies
+        self.places = [None] * dummies + places + [None] * dummies
+        self.stripes = [stripes[0]] * dummies + stripes + [stripes[-1]] * dummies''',
+          '''        self.fingers = ["dummy"] * dummies + fingers
+        self.places = [None] * dummies + places
+        self.stripes = [stripes[0]] * dummies + stripes''')])
+make("tests/faults/mirror_missing_end_dummy.patch", """Deliberate test bug: the transistor row of the degenerated mirror loses the dummy fingers at its
+right end in the NMOS cells, and every other row keeps its dummies. The geometry check must catch it.""",
+     [(M, '''    lane_reach = mos.reach()[1]''', '''    if rail == "vss":
+        cut = params.dummies
+        mos.fingers, mos.places, mos.stripes = mos.fingers[:-cut], mos.places[:-cut], mos.stripes[:-cut]
+        mos.count -= cut
+    lane_reach = mos.reach()[1]''')])
+make("tests/faults/res_unmirrored.patch", """Deliberate test bug: the resistor array repeats its order of names block after block instead of
+mirroring it (ABCD ABCD in place of ABCD DCBA), so no resistor is centred. The geometry check must catch it.""",
+     [(PA, '''        placed = mirrored_sequence(self.names, self.segments, self.pattern)
+        return [None] * self.dummies + placed + [None] * self.dummies''',
+          '''        placed = list(self.names) * self.segments
+        return [None] * self.dummies + placed + [None] * self.dummies''')])

@@ -1,0 +1,135 @@
+import pytest
+
+from eurymatch import magic, spice
+from eurymatch.cells import CELLS
+from eurymatch.params import MirrorDegen, ResArray, mirrored_sequence
+
+
+def centre(sequence, name):
+    places = [index for index, owner in enumerate(sequence) if owner == name]
+    return sum(places) / len(places)
+
+
+# SEQUENCES
+
+@pytest.mark.parametrize("pattern", ["ABBA", "interdigitated"])
+def test_every_name_centred(pattern):
+    sequence = mirrored_sequence("ABCD", 4, pattern, centre=["R"])
+    assert sequence == sequence[::-1]
+    for name in "ABCDR":
+        assert centre(sequence, name) == 8.0
+
+
+def test_abba_and_interdigitated_differ():
+    assert "".join(mirrored_sequence("AB", 4, "ABBA")) == "ABBAABBA"
+    assert "".join(mirrored_sequence("AB", 4, "interdigitated")) == "ABABBABA"
+
+
+def test_odd_count_goes_in_the_middle_of_the_centre():
+    assert mirrored_sequence(["T"], 1, "ABBA", centre=["g"] * 4) == ["g", "g", "T", "g", "g"]
+    with pytest.raises(ValueError):
+        mirrored_sequence("AB", 1, "ABBA")
+
+
+# RES_ARRAY
+
+def test_res_array_sequence_has_end_dummies():
+    sequence = ResArray(w=0.69, l=10, names=("R2", "R3"), segments=2, dummies=2).sequence()
+    assert sequence == [None, None, "R2", "R3", "R3", "R2", None, None]
+
+
+@pytest.mark.parametrize("field, fields", [
+    ("w", {"w": 1.0}),
+    ("pattern", {"pattern": "common_centroid_2d"}),
+    ("names", {"names": ("R1", "R1")}),
+    ("names", {"names": ()}),
+    ("segments", {"segments": 3}),
+    ("dummies", {"dummies": 0}),
+    ("multiplier", {"multiplier": 2}),
+])
+def test_res_array_refuses(field, fields):
+    with pytest.raises(ValueError, match=rf"^{field}:"):
+        ResArray(**{"w": 0.69, "l": 10, **fields})
+
+
+def test_res_array_netlist_chains_width_named_segments():
+    lines = spice.netlist(ResArray(w=0.69, l=10, names=("R2", "R3"), segments=2), "demo").splitlines()
+    assert ".subckt demo r2a r2b r3a r3b vss" in lines
+    assert "XR2_1 r2a R2_1 vss sky130_fd_pr__res_xhigh_po_0p69 L=10" in lines
+    assert "XR2_2 R2_1 r2b vss sky130_fd_pr__res_xhigh_po_0p69 L=10" in lines
+    assert sum(line.startswith("XRDUMMY") for line in lines) == 2
+
+
+# MIRROR_DEGEN
+
+def test_mirror_reference_sits_in_the_middle():
+    mirror = MirrorDegen(w=2, l=6, ratio=8, fingers=2)
+    placements = mirror.placements()
+    assert placements[len(placements) // 2] == ("g", 1)
+    assert [net for net, _ in placements] == [net for net, _ in reversed(placements)]
+    for net in mirror.outputs:
+        assert sum(fingers for name, fingers in placements if name == net) == 8
+
+
+def test_mirror_reference_resistor_is_ratio_times_longer():
+    mirror = MirrorDegen(w=2, l=6, ratio=8, res_segments=2, res_dummies=1)
+    sequence = mirror.resistor_sequence()
+    assert sequence.count("g") == 16
+    assert all(sequence.count(net) == 2 for net in mirror.outputs)
+    assert sequence[0] is None and sequence[-1] is None
+
+
+@pytest.mark.parametrize("field, fields", [
+    ("device", {"device": "res_xhigh_po", "w": 0.69}),
+    ("fingers", {"fingers": 3}),
+    ("ratio", {"ratio": 6}),
+    ("outputs", {"outputs": ("g",)}),
+    ("outputs", {"outputs": ("d1", "d1")}),
+    ("res_w", {"res_w": 1.0}),
+    ("res_l", {"res_l": 0.4}),
+    ("res_segments", {"res_segments": 3}),
+    ("l", {"device": "pfet_01v8_lvt", "l": 0.3}),
+])
+def test_mirror_refuses(field, fields):
+    with pytest.raises(ValueError, match=rf"^{field}:"):
+        MirrorDegen(**{"w": 2, "l": 6, **fields})
+
+
+def test_sink_mirror_netlist():
+    lines = spice.netlist(CELLS["mirror_degen"], "mirror_degen").splitlines()
+    mirror = CELLS["mirror_degen"]
+    assert ".subckt mirror_degen g d3a d3b d4a d4b vss" in lines
+    assert any(line.startswith("XMref g g sref vss sky130_fd_pr__nfet_01v8_lvt") for line in lines)
+    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith(f"m={mirror.ratio}") for line in lines)
+    reference = [line for line in lines if line.startswith("XRref_")]
+    assert len(reference) == mirror.ratio * mirror.res_segments
+
+
+def test_tail_mirror_body_and_resistors_on_vdd():
+    lines = spice.netlist(CELLS["mirror_degen_tail"], "mirror_degen_tail").splitlines()
+    assert ".subckt mirror_degen_tail g tail vdd vss" in lines
+    assert any(line.startswith("XMtail tail g stail vdd sky130_fd_pr__pfet_01v8_lvt") for line in lines)
+    assert all(line.split()[3] == "vdd" for line in lines if line.startswith("XR"))
+
+
+def test_isolation_fingers_agree_between_views():
+    # the schematic counts the breaks from the placements; the layout row inserts them itself
+    for cell in ("mirror_degen", "mirror_degen_tail"):
+        params = CELLS[cell]
+        lines = spice.netlist(params, cell).splitlines()
+        counted = sum(int(line.rsplit("m=", 1)[1]) for line in lines if line.startswith("XISO"))
+        script, _ = magic.layout(params, cell)
+        members = {"g": magic.row.Member("g", "g", "sref")}
+        members.update({net: magic.row.Member("g", net, params.source(net)) for net in params.outputs})
+        row = magic.row.MosRow(params.device, params.w, params.l, members, params.placements(), params.dummies, ["g"])
+        assert row.fingers.count("isolation") == counted
+
+
+def test_mirror_groups_name_devices_by_drain_and_source():
+    _, groups = magic.layout(CELLS["mirror_degen"], "mirror_degen")
+    devices, resistors = groups["groups"]
+    assert {(member["drain"], member["source"]) for member in devices["members"]} == {
+        ("g", "sref"), ("d3a", "s3a"), ("d3b", "s3b"), ("d4a", "s4a"), ("d4b", "s4b")}
+    assert resistors["kind"] == "resistor"
+    assert {tuple(member["ends"]) for member in resistors["members"]} == {
+        ("sref", "vss"), ("s3a", "vss"), ("s3b", "vss"), ("s4a", "vss"), ("s4b", "vss")}
