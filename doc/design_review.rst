@@ -39,12 +39,12 @@ First review
      - medium
      - At 10.89 mV um, 160 um2 per side gives 1.22 mV of sigma for the pair alone, and with sinks and load the total reaches about 5.5 mV at 3 sigma. Forty samples estimate sigma only within about 11 %.
      - The input pair is at L 2 um (320 um2 per side, 0.86 mV sigma), the sinks have at least 50 um2 with degeneration, and the offset is budgeted device by device with 25 % margin to 6 mV.
-     - pair_split is drawn at W 160 um and L 2 um per side (tests/test_views.py, test_width_per_side_is_the_plan_size). Plan step 4 (offset with 40 seeds in CI) and step 7 (500 samples against the per-device sum).
+     - pair_split is drawn at W 160 um and L 2 um per side (tests/test_views.py, test_width_per_side_is_the_plan_size). Each sink of mirror_degen has 200 um2 of gate over 0.1 V of degeneration, and the relative sigma of each sink current is a sign-off row (0.80 % to 0.97 % over 40 seeds, doc/primitives.rst). Plan step 4 (offset with 40 seeds in CI) and step 7 (500 samples against the per-device sum).
    * - DR-6
      - medium
      - Each folded branch carried 9 % of the sink current, so a 9 % error between the weak-inversion tail mirror and the sinks starves a branch, and that sample reads hundreds of millivolts of offset.
      - The branch current exceeds 4 sigma of the tail-to-sink mismatch, with the tail mirror sized and degenerated for it.
-     - Plan step 7 (the 500-sample target prints the lowest folded-branch current of each sample).
+     - The sink and tail sigma rows of mirror_degen and mirror_degen_tail in ``signoff run`` (at most 2 %, measured 0.80 % to 0.97 % and 1.26 %). From the hand sigmas in doc/primitives.rst, four sigma of one branch's error is 50 nA against its 0.15 uA. Plan step 7 (the 500-sample target prints the lowest folded-branch current of each sample).
    * - DR-7
      - medium
      - A vref filter made of a pseudo-resistor and a MiM capacitor follows the leakage law of DR-3, so PSRR at 1 kHz falls to 43 dB at ss, 1.1 V, 85 C, and its noise reaches the input one to one.
@@ -59,7 +59,7 @@ First review
      - medium
      - res_xhigh_po has generators for five widths only, and Magic extracts width-named subcircuits. A 1.0 um object would pass validation and fail in make, and a 0.69 um one would be netlisted under the bare name and extracted as sky130_fd_pr__res_xhigh_po_0p69.
      - Only the five widths are accepted, and every view writes the width-named device.
-     - tests/test_params.py, test_res_width_not_in_table_refused (w = 1.0 raises ValueError) and test_res_width_named_device. Plan step 2 (LVS of res_array at 0.69 um).
+     - tests/test_params.py, test_res_width_not_in_table_refused (w = 1.0 raises ValueError) and test_res_width_named_device. LVS of res_array at 0.69 um in ``signoff run`` passes with 18 devices and 9 ports matched, and the extracted netlist names every segment sky130_fd_pr__res_xhigh_po_0p69. tests/test_primitives.py, test_mirror_refuses (res_w = 1.0 raises ValueError naming res_w).
 
 The first review also recomputed four budgets and left them as they were: input noise near 9 uVrms, loop stability, area near 0.06 mm2, and the half-width fault at 15 mV to 30 mV of offset. CI time is recorded in every CI run.
 

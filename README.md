@@ -28,8 +28,29 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | pair_split_abba | the same pair at the reference paper's 20 um by 2 um per half, one mirrored row, with both rings. It tests the one-row pattern and is not meant for the OTA, whose offset budget it cannot meet at that size | inp inn d1a d1b d2a d2b tail nw vss |
 | ring_nwell | n-tap and metal1 ring in an n-well | nw |
 | ring_sub | p-tap and metal1 ring | vss |
+| res_array | R2 to R5, the sinks' degeneration resistors: res_xhigh_po at w 0.69 um, each two 33.4 um segments in series (210.7 kOhm at tt), ABBA order, one dummy segment per end, substrate ring | r2a r2b r3a r3b r4a r4b r5a r5b vss |
+| res_array_wide | two matched resistors at w 2.85 um, each two 20 um segments in series, ABBA order, one dummy per end | r1a r1b r2a r2b vss |
+| mirror_degen | NMOS sinks M3a, M3b, M4a and M4b with their degeneration, and the diode-connected reference | g d3a d3b d4a d4b vss |
+| mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
+
+The two mirrors were sized in study/mirror_degen at tt, with the reference currents as ideal sources. Each unit is one finger.
+
+| | mirror_degen | mirror_degen_tail |
+| --- | --- | --- |
+| device | nfet_01v8_lvt | pfet_01v8_lvt, body on vdd |
+| unit W / L | 5 um / 5 um | 10 um / 7.5 um |
+| outputs | four sinks of 8 units (200 um2 each) | one tail of 32 units |
+| reference | 1 unit, 59.4 nA into g | 1 unit, 50 nA out of g |
+| output current at tt | 0.478 uA per sink | 1.601 uA |
+| degeneration per output | two 33.4 um segments, 210.7 kOhm, 0.10 V | one 19.8 um segment, 62.4 kOhm, 0.10 V |
+| reference resistor | 16 segments, 1.69 MOhm | 32 segments, 2.0 MOhm |
+| transistor row | A B C D D C B A ref A B C D D C B A, 2 fingers per place, 2 dummies per end | 16 places of the tail, ref, 16 places, 2 dummies per end |
+
+A mirror keeps one diffusion per row. Where two neighbouring places would share a stripe on different nets (two sink sources, or the reference drain and a sink source), one isolation finger with its gate on the off rail (vss, or vdd in the tail) separates them. The schematic lists these fingers too, counted from the same placement. The sink mirror has 14 and the tail 2. The resistor segments form a second row below the transistors, the outputs' segments at the ends and the reference's in the middle, one dummy segment per end. In mirror_degen_tail the resistors sit inside the n-well ring, so their substrate terminal is vdd.
+
+The two references together draw 0.109 uA of the plan's 0.2 uA bias row. They are meant to be fed from the bias cell's own branches.
 
 ## Layout flow
 
@@ -40,4 +61,12 @@ The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate 
 | matched groups | eurymatch.magic | build/gds/CELL.json |
 | layout | Magic in batch | build/mag/CELL.mag, build/gds/CELL.gds |
 
-The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the gate centroids of the halves of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A half is told apart by its gate net and its drain net together.
+eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring) on a shared core in row.py. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
+
+The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets.
+
+## Fault patches
+
+Each patch in tests/faults/ plants one deliberate bug, and signoff applies it to a copy and expects the named check to fail. tests/faults/make_patches.py writes every patch from the current sources, so after a change to a writer the patches are refreshed with
+
+    python3 tests/faults/make_patches.py
