@@ -1,6 +1,6 @@
 mirror_degen sink currents with the drains at 0.6 V and at 0.25 V
-.param iref = 59.375n
-.option gmin=1e-15
+.param iref = 29.6875n
+.option gmin=1e-15 noopiter
 vdd vdd 0 {vdd}
 iref vdd g {iref}
 vd3a d3a 0 0.6

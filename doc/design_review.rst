@@ -139,3 +139,45 @@ A reader who had no part in the work was given the plan, the specification and a
      - tests/test_params.py, test_pair_split_rules (6 fingers raise ValueError).
 
 The reader found no fault in the input headroom. One half at 0.4 uA at ss, 1.1 V, 0 C leaves a vref ceiling of 0.478 V with the body on vdd and 0.505 V with the body on the tail, so the plan's vref near 0.4 V fits with either tie. A dummy with its gate on nw is off in both ties.
+
+Review of the degenerated mirrors
+---------------------------------
+
+A reader who had no part in the work was given the plan, the specification and a description of the mirrors and the resistor array as first drawn (ratio 8 for the sinks at a 59.4 nA reference, ratio 32 for the tail at 50 nA, one-unit references, 0.1 V of degeneration in both), with the finding of study/res_tc. It ran its own short ngspice decks, which are not committed. Each row gives what we did and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - MR-1
+     - high
+     - At ss, 1.1 V, 0 C the input pair's Vsg is 0.538 V with its well on vdd, not 0.5 V, so at vref = 0.4 V the tail keeps 0.162 V, of which 0.1 V was across its resistor. The tail current fell by 5 % at vref = 0.42 V, so the plan's vref ceiling of about 0.5 V did not hold. The sign-off corner ss_1v1_85c does not show it.
+     - The tail's degeneration is halved to 0.05 V (one 9.9 um segment, 31.2 kOhm). The tail now loses 2.24 % at 0.162 V of headroom and 4.99 % at 0.12 V, which puts the ceiling near 0.44 V with the well on vdd. Tying the pair's wells to the tail, which the reader found worth about 0.04 V more, is left to the OTA (plan step 4).
+     - The row mirror_degen_tail_compliance_cold in ``signoff run`` (0 C at every corner). The headroom sweep in doc/primitives.rst.
+   * - MR-2
+     - medium
+     - The combined library gives res_xhigh_po no temperature coefficient, where the kit's model card means about -2.5e-3 per kelvin. Applied to the 2.35 uA typical total, the card gives 2.85 uA at ss_1v1_85c and the combined library 2.44 uA, so sign-off would pass a typical total of up to 3.74 uA, and nothing in CI holds the plan's 2.4 uA ceiling.
+     - No change to the primitives. The sizing code of plan step 4 must apply the card's tc1 and tc2 by hand and print that supply current beside sign-off's. The pending row eurymatch:doc:sizing says so. A test fails if the kit starts to apply the coefficient.
+     - study/res_tc (``./run.sh``). tests/test_kit_models.py.
+   * - MR-3
+     - medium
+     - The folded branches carry the difference between the sinks' and the tail's currents, and step 4 makes the two references in separate bias branches. With a 4-sigma branch limit of 150 nA and the mirrors' own share, each reference may vary by at most about 2.8 % sigma. One undegenerated unit in weak inversion gives about 6.5 %, which starves about 1.8 % of samples.
+     - Recorded as requirements on the bias cell in signoff/pending: each reference within 2.5 % sigma, and the two references' ratio within 5 % at every corner and crossing. The 500-sample target must include the bias cell.
+     - Pending rows eurymatch:cell:bias and eurymatch:study:monte_carlo.
+   * - MR-4
+     - medium
+     - The one-unit references drew 0.109 uA of the 0.2 uA bias row, which must also hold the core, vref, ipr, the cascode biases, every follower and level shift and the timer. At the plan's allocation the typical total would reach 2.46 uA, past the 2.4 uA ceiling.
+     - Each reference is two units in series. The ratios become 16 and 64 at 29.7 nA and 25 nA with the same output units, and the references draw 0.055 uA. The stacks read 0.8 % (sinks) and 4.2 % (tail) under the exact ratio, which the bias cell absorbs by its reference currents.
+     - The stretch rows mirror_degen_3a_current and mirror_degen_tail_current in ``signoff run``. tests/test_primitives.py, test_series_reference_halves_the_current_with_the_same_units.
+   * - MR-5
+     - low
+     - res_array was described as the sinks' degeneration, but mirror_degen draws its own. Wired to the sinks as described, it would halve their resistance and give 3.18 uA of sink current. res_array_wide had no stated use, and its ports r1a and r2a collided with the R2 naming.
+     - The README now calls res_array the resistor primitive at the sinks' size, characterised on its own and not wired to the sinks, and res_array_wide the same primitive at the second width. Its resistors are named Rw1 and Rw2.
+     - README, cell table.
+
+The reader found these budgets closing: the offset (2.8 mV at 3 sigma for the pair and sinks, leaving 1.17 mV sigma for the load), the branch margin with ideal references, the sink headroom at the fold node (36 mV to spare at ff, 85 C, with the cascode bias holding the sink drain between 0.23 V and 0.26 V), the reference diode voltages, the isolation fingers' leakage (0.35 pA at ff, 85 C), the length-of-diffusion term of the long rows (about 0.03 mV of offset), noise, start-up and the fold-node pole. The noise and stability lines were estimates and were not simulated.

@@ -57,7 +57,12 @@ def load_member(member, group):
     require(member, f"member of group {group['name']}", {"name": str})
     what = f"member {member['name']} of group {group['name']}"
     if group["kind"] == "mos":
-        require(member, what, {"drain": str}, {"gate": str, "source": str})
+        require(member, what, {"drain": str}, {"gate": str, "source": str, "through": list})
+        through = member.get("through", [])
+        if not all(isinstance(net, str) for net in through):
+            raise CheckError(f"key 'through' in {what} must list net names")
+        if through and "source" not in member:
+            raise CheckError(f"key 'through' in {what} needs a source")
         return
     require(member, what, {"ends": list})
     ends = member["ends"]
@@ -221,11 +226,17 @@ def inner_point(polygon):
                     round(sum(p.y for p in points) / len(points)))
 
 
+def on_member(item, member):
+    """A gate's diffusion nets fit the member: its drain, or two different nets of its stack."""
+    if member.get("source") is None:
+        return member["drain"] in item.sd_nets
+    stack = {member["drain"], member["source"], *member.get("through", ())}
+    return len(set(item.sd_nets)) == 2 and set(item.sd_nets) <= stack
+
+
 def member_gates(gates, member):
-    gate, source = member.get("gate"), member.get("source")
-    return [item for item in gates
-            if (gate is None or item.poly_net == gate) and member["drain"] in item.sd_nets
-            and (source is None or source in item.sd_nets)]
+    gate = member.get("gate")
+    return [item for item in gates if (gate is None or item.poly_net == gate) and on_member(item, member)]
 
 
 def follow_chain(carriers, body, entry, finish, dbu):

@@ -193,16 +193,19 @@ class ResArray(Primitive):
 
 @dataclass(frozen=True, kw_only=True)
 class MirrorDegen(Primitive):
-    """Source-degenerated mirror: a diode-connected reference and outputs of ratio times its units.
+    """Source-degenerated mirror: a diode-connected reference and outputs ratio times its current.
 
-    Each unit is one finger of w by l. outputs names the drain nets, and the device and source
-    of each output follow from it (d3a gives M3a and s3a, tail gives Mtail and stail). Each
-    output's resistor is res_segments segments of res_l in series, the reference's ratio times as many.
+    Each unit is one finger of w by l. The reference is reference_series units in series, and
+    each output ratio / reference_series units in parallel. outputs names the drain nets, and
+    the device and source of each output follow from it (d3a gives M3a and s3a, tail gives
+    Mtail and stail). Each output's resistor is res_segments segments of res_l in series, the
+    reference's ratio times as many.
     """
 
     device: str = "nfet_01v8_lvt"
     outputs: tuple = ("d3a", "d3b", "d4a", "d4b")
-    ratio: int = 8
+    ratio: int = 8                   # output current over reference current
+    reference_series: int = 1
     fingers: int = 2                 # per placement of an output
     pattern: str = "ABBA"
     dummies: int = 1
@@ -221,11 +224,12 @@ class MirrorDegen(Primitive):
                 isinstance(net, str) and net.isidentifier() and net not in ("g", "vss", "vdd") for net in self.outputs):
             _refuse("outputs", f"{self.outputs!r} must be distinct drain net names other than g, vss and vdd")
         _positive_int("ratio", self.ratio)
+        _positive_int("reference_series", self.reference_series)
         if self.fingers % 2:
             _refuse("fingers", f"{self.fingers} fingers per placement must be even to share the source stripes")
-        if self.ratio % (2 * self.fingers):
-            _refuse("ratio", f"a ratio of {self.ratio} units does not split into an even number of "
-                    f"{self.fingers}-finger placements about the reference")
+        if self.ratio % self.reference_series or self.units % (2 * self.fingers):
+            _refuse("ratio", f"a ratio of {self.ratio} over {self.reference_series} reference units in series "
+                    f"does not give an even number of {self.fingers}-finger placements per output")
         if self.multiplier != 1:
             _refuse("multiplier", "mirror_degen repeats fingers, not instances, so multiplier must be 1")
         object.__setattr__(self, "res_w", _number("res_w", self.res_w))
@@ -235,6 +239,16 @@ class MirrorDegen(Primitive):
         if self.res_segments % 2 and len(self.outputs) > 1:
             _refuse("res_segments", f"{self.res_segments} segments per output cannot be split evenly about the centre")
         _positive_int("res_dummies", self.res_dummies)
+
+    @property
+    def units(self):
+        """Units in parallel in each output."""
+        return self.ratio // self.reference_series
+
+    def reference_nets(self):
+        """Nets along the reference stack from its source to g."""
+        inner = [f"nref{index}" if self.reference_series > 2 else "nref" for index in range(1, self.reference_series)]
+        return ["sref", *inner, "g"]
 
     @property
     def polarity(self):
@@ -260,9 +274,9 @@ class MirrorDegen(Primitive):
 
     def placements(self):
         """(drain net, fingers) of every placement from left to right; g is the reference."""
-        count = self.ratio // self.fingers
+        count = self.units // self.fingers
         names = mirrored_sequence(self.outputs, count, self.pattern, centre=["g"])
-        return [(net, 1 if net == "g" else self.fingers) for net in names]
+        return [(net, self.reference_series if net == "g" else self.fingers) for net in names]
 
     def resistor_sequence(self):
         """Drain net whose resistor owns each segment from left to right, None for a dummy."""

@@ -58,10 +58,12 @@ def mirror_degen(params: MirrorDegen, name):
     ports = ["g", *params.outputs, "vdd", "vss"] if rail == "vdd" else ["g", *params.outputs, "vss"]
     lines = [_title(name, params), f".subckt {name} {' '.join(ports)}"]
 
-    # devices
-    lines.append(f"XMref g g sref {rail} {mos} m=1")
+    # devices, the reference as a stack of units from sref up to g
+    stack = params.reference_nets()
+    for index, (low, high) in enumerate(zip(stack, stack[1:])):
+        lines.append(f"XMref{index + 1} {high} g {low} {rail} {mos} m=1")
     for net in params.outputs:
-        lines.append(f"X{params.device_name(net)} {net} g {params.source(net)} {rail} {mos} m={params.ratio}")
+        lines.append(f"X{params.device_name(net)} {net} g {params.source(net)} {rail} {mos} m={params.units}")
 
     # an off finger wherever two neighbouring placements would share a stripe on different nets
     breaks, last = Counter(), None
@@ -69,7 +71,7 @@ def mirror_degen(params: MirrorDegen, name):
         source, drain = ("sref", "g") if net == "g" else (params.source(net), net)
         if last is not None and last != source:
             breaks[tuple(sorted((last, source)))] += 1
-        last = drain if fingers % 2 else source
+        last = drain if net == "g" or fingers % 2 else source
     for index, ((left, right), count) in enumerate(sorted(breaks.items())):
         lines.append(f"XISO{index + 1} {left} {rail} {right} {rail} {mos} m={count}")
 

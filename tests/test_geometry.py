@@ -198,6 +198,32 @@ def test_mirror_wrong_source_finds_no_gate(build):
     assert_fails(geometry.check(gds, spec("mirror_wrong_source")), "no gate for member M1")
 
 
+def stack(**row_options):
+    return layouts.row(layouts.STACK_FINGERS, layouts.STACK_NETS, **row_options)
+
+
+def test_series_reference_is_one_member(build):
+    gds = build(stack(), "stacked_reference")
+    design = geometry.Design(gds, "stacked_reference")
+    member = {"name": "REF", "gate": "g", "drain": "g", "source": "sref", "through": ["nref"]}
+    assert geometry.member_gates(design.gates, member) == [design.gates[4], design.gates[5]]
+
+    # fingers 4 and 5 average to x 300 + 450 * 4.5 + 75 and M1's 1, 2, 7 and 8 to the same
+    assert geometry.centroid([gate.box for gate in design.gates[4:6]]) == (2400, 250)
+    assert geometry.check(gds, spec("stacked_reference")) == []
+
+
+def test_series_reference_without_through_has_no_gate(build):
+    gds = build(stack(), "stacked_reference")
+    assert_fails(geometry.check(gds, spec("stacked_no_through")), "no gate for member REF")
+
+
+@pytest.mark.parametrize("case", ["through_type", "through_items", "through_no_source"])
+def test_bad_through_cannot_check(build, case):
+    gds = build(stack(), "stacked_reference")
+    assert_fails(geometry.check(gds, spec(case)), "cannot check")
+
+
 # RESISTORS
 
 def test_resistor_body_does_not_conduct(build):

@@ -99,8 +99,8 @@ def test_sink_mirror_netlist():
     lines = spice.netlist(CELLS["mirror_degen"], "mirror_degen").splitlines()
     mirror = CELLS["mirror_degen"]
     assert ".subckt mirror_degen g d3a d3b d4a d4b vss" in lines
-    assert any(line.startswith("XMref g g sref vss sky130_fd_pr__nfet_01v8_lvt") for line in lines)
-    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith(f"m={mirror.ratio}") for line in lines)
+    assert any(line.startswith("XMref1 nref g sref vss sky130_fd_pr__nfet_01v8_lvt") for line in lines)
+    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith(f"m={mirror.units}") for line in lines)
     reference = [line for line in lines if line.startswith("XRref_")]
     assert len(reference) == mirror.ratio * mirror.res_segments
 
@@ -133,3 +133,16 @@ def test_mirror_groups_name_devices_by_drain_and_source():
     assert resistors["kind"] == "resistor"
     assert {tuple(member["ends"]) for member in resistors["members"]} == {
         ("sref", "vss"), ("s3a", "vss"), ("s3b", "vss"), ("s4a", "vss"), ("s4b", "vss")}
+
+
+def test_series_reference_halves_the_current_with_the_same_units():
+    mirror = MirrorDegen(w=5, l=5, ratio=16, reference_series=2, fingers=2)
+    assert mirror.units == 8
+    assert mirror.placements()[len(mirror.placements()) // 2] == ("g", 2)
+    assert mirror.resistor_sequence().count("g") == 16 * mirror.res_segments
+    lines = spice.netlist(mirror, "demo").splitlines()
+    assert any(line.startswith("XMref1 nref g sref vss") for line in lines)
+    assert any(line.startswith("XMref2 g g nref vss") for line in lines)
+    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith("m=8") for line in lines)
+    with pytest.raises(ValueError, match="^ratio:"):
+        MirrorDegen(w=5, l=5, ratio=16, reference_series=3)

@@ -15,7 +15,8 @@ def layout(params: MirrorDegen, name):
     wiring.tie(rail, ring)
 
     # transistor row above, gates up and source and drain lanes below
-    members = {"g": Member("g", "g", "sref")}
+    inner = tuple(params.reference_nets()[1:-1])
+    members = {"g": Member("g", "g", "sref", inner)}
     members.update({net: Member("g", net, params.source(net)) for net in params.outputs})
     mos = MosRow(params.device, params.w, params.l, members, params.placements(), params.dummies, ["g"])
     lane_reach = mos.reach()[1]
@@ -47,13 +48,16 @@ def layout(params: MirrorDegen, name):
     if rail == "vdd":
         script.port("vdd", "m1", ring_label_area(inner))
     script.port("vss", "m1", ring_label_area(sub_inner))
-    for net in ["sref", *(params.source(net) for net in params.outputs)]:
+    for net in [*params.reference_nets()[:-1], *(params.source(net) for net in params.outputs)]:
         script.label(net, "m3", wiring.areas[net])
     return finish(script, name, outer), groups(params, name, rail)
 
 
 def groups(params, name, rail):
-    devices = [{"name": "Mref", "gate": "g", "drain": "g", "source": "sref"}]
+    reference = {"name": "Mref", "gate": "g", "drain": "g", "source": "sref"}
+    if params.reference_series > 1:
+        reference["through"] = params.reference_nets()[1:-1]
+    devices = [reference]
     devices += [{"name": params.device_name(net), "gate": "g", "drain": net, "source": params.source(net)}
                 for net in params.outputs]
     resistors = [{"name": "Rref", "ends": ["sref", rail]}]

@@ -39,6 +39,7 @@ class Member:
     gate: str
     drain: str
     source: str
+    through: tuple = ()          # inner nets of a series stack, from the source side
 
 
 class Wiring:
@@ -112,8 +113,9 @@ class MosRow:
     """One diffusion of kit generator fingers, placed as a sequence with end dummies.
 
     placements holds (member name, fingers). A placement starts on its source stripe and
-    alternates drain and source. Where two neighbouring placements would share a stripe on
-    different nets, one isolation finger with its gate on the off rail separates them.
+    alternates drain and source, or for a series member runs through its inner nets to the
+    drain. Where two neighbouring placements would share a stripe on different nets, one
+    isolation finger with its gate on the off rail separates them.
     """
 
     def __init__(self, device, w, l, members, placements, dummies, gate_nets, gates_up=True):
@@ -133,10 +135,16 @@ class MosRow:
                 fingers.append("isolation")
                 places.append(None)
                 stripes.append(member.source)
-            for offset in range(count):
+            if member.through:
+                ends = [*member.through, member.drain]
+                if count != len(ends):
+                    raise ValueError(f"series member {name} needs {len(ends)} fingers, not {count}")
+            else:
+                ends = [member.drain if offset % 2 == 0 else member.source for offset in range(count)]
+            for net in ends:
                 fingers.append(name)
                 places.append(place)
-                stripes.append(member.drain if offset % 2 == 0 else member.source)
+                stripes.append(net)
         self.fingers = ["dummy"] * dummies + fingers + ["dummy"] * dummies
         self.places = [None] * dummies + places + [None] * dummies
         self.stripes = [stripes[0]] * dummies + stripes + [stripes[-1]] * dummies
@@ -151,7 +159,8 @@ class MosRow:
     def track_nets(self):
         used = [self.members[name] for name in self.fingers if name in self.members]
         sources = sorted({member.source for member in used})
-        return sources + sorted({member.drain for member in used} - set(sources))
+        others = {member.drain for member in used} | {net for member in used for net in member.through}
+        return sources + sorted(others - set(sources))
 
     def over_diffusion(self):
         return self.w / len(self.track_nets()) >= OVER_STEP_MIN

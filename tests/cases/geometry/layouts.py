@@ -155,3 +155,8 @@ def ring(net="vss", inner=RING_FRAME, tap_gap=False, met1_gap=False):
 def combine(*parts):
     return {"rects": [rect for part in parts for rect in part["rects"]],
             "labels": [label for part in parts for label in part["labels"]]}
+
+# a reference of two units in series (sref to nref to g) between the halves of M1
+STACK_FINGERS = [("vss", 150), ("g", 150), ("g", 150), ("vss", 150), ("g", 150),
+                 ("g", 150), ("vss", 150), ("g", 150), ("g", 150), ("vss", 150)]
+STACK_NETS = ["s1", "s1", "d1", "s1", "sref", "nref", "g", "s1", "d1", "s1", "s1"]

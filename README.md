@@ -28,29 +28,30 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | pair_split_abba | the same pair at the reference paper's 20 um by 2 um per half, one mirrored row, with both rings. It tests the one-row pattern and is not meant for the OTA, whose offset budget it cannot meet at that size | inp inn d1a d1b d2a d2b tail nw vss |
 | ring_nwell | n-tap and metal1 ring in an n-well | nw |
 | ring_sub | p-tap and metal1 ring | vss |
-| res_array | R2 to R5, the sinks' degeneration resistors: res_xhigh_po at w 0.69 um, each two 33.4 um segments in series (210.7 kOhm at tt), ABBA order, one dummy segment per end, substrate ring | r2a r2b r3a r3b r4a r4b r5a r5b vss |
-| res_array_wide | two matched resistors at w 2.85 um, each two 20 um segments in series, ABBA order, one dummy per end | r1a r1b r2a r2b vss |
+| res_array | the resistor primitive at the size of the sinks' degeneration (R2 to R5): res_xhigh_po at w 0.69 um, each two 33.4 um segments in series (210.7 kOhm at tt), ABBA order, one dummy segment per end, substrate ring. It is characterised on its own. mirror_degen draws its own resistors with the same code, so res_array is not wired to the sinks | r2a r2b r3a r3b r4a r4b r5a r5b vss |
+| res_array_wide | the same primitive at the second width, two matched resistors at w 2.85 um, each two 20 um segments in series, ABBA order, one dummy per end | rw1a rw1b rw2a rw2b vss |
 | mirror_degen | NMOS sinks M3a, M3b, M4a and M4b with their degeneration, and the diode-connected reference | g d3a d3b d4a d4b vss |
 | mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
 
-The two mirrors were sized in study/mirror_degen at tt, with the reference currents as ideal sources. Each unit is one finger.
+The two mirrors were sized in study/mirror_degen at tt, with the reference currents as ideal sources, and changed after the review in doc/design_review.rst (MR-1 and MR-4). Each unit is one finger, and each reference is two units in series, which halves its current against one unit and keeps the matched unit.
 
 | | mirror_degen | mirror_degen_tail |
 | --- | --- | --- |
 | device | nfet_01v8_lvt | pfet_01v8_lvt, body on vdd |
 | unit W / L | 5 um / 5 um | 10 um / 7.5 um |
 | outputs | four sinks of 8 units (200 um2 each) | one tail of 32 units |
-| reference | 1 unit, 59.4 nA into g | 1 unit, 50 nA out of g |
-| output current at tt | 0.478 uA per sink | 1.601 uA |
-| degeneration per output | two 33.4 um segments, 210.7 kOhm, 0.10 V | one 19.8 um segment, 62.4 kOhm, 0.10 V |
-| reference resistor | 16 segments, 1.69 MOhm | 32 segments, 2.0 MOhm |
+| reference | 2 units in series, 29.7 nA into g | 2 units in series, 25 nA out of g |
+| current ratio | 16 | 64 |
+| output current at tt | 0.471 uA per sink | 1.533 uA |
+| degeneration per output | two 33.4 um segments, 210.7 kOhm, 0.10 V | one 9.9 um segment, 31.2 kOhm, 0.05 V |
+| reference resistor | 32 segments, 3.37 MOhm | 64 segments, 2.0 MOhm |
 | transistor row | A B C D D C B A ref A B C D D C B A, 2 fingers per place, 2 dummies per end | 16 places of the tail, ref, 16 places, 2 dummies per end |
 
 A mirror keeps one diffusion per row. Where two neighbouring places would share a stripe on different nets (two sink sources, or the reference drain and a sink source), one isolation finger with its gate on the off rail (vss, or vdd in the tail) separates them. The schematic lists these fingers too, counted from the same placement. The sink mirror has 14 and the tail 2. The resistor segments form a second row below the transistors, the outputs' segments at the ends and the reference's in the middle, one dummy segment per end. In mirror_degen_tail the resistors sit inside the n-well ring, so their substrate terminal is vdd.
 
-The two references together draw 0.109 uA of the plan's 0.2 uA bias row. They are meant to be fed from the bias cell's own branches.
+The two-unit references read low against an exact ratio, by 0.8 % in the sinks and 4.2 % in the tail (doc/primitives.rst), so the bias cell sets its reference currents for the currents it needs. The two references together draw 0.055 uA of the plan's 0.2 uA bias row.
 
 ## Layout flow
 
