@@ -11,7 +11,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 KIT_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-SUPPORT = ["mirrors.sp", "mirror_sizes.sp", "corners.lib", ".spiceinit"]
+SUPPORT = [HERE / "mirrors.sp", HERE / "mirror_sizes.sp", HERE.parent / "corners.lib", HERE / ".spiceinit"]
 
 CORNERS = {  # lib line, temperature, supply, res_xhigh_po sheet resistance
     "tt": (f".lib {KIT_LIB} tt", 27, 1.2, 2000.0),
@@ -54,8 +54,8 @@ def resistor_tc_factor(corner):
 
 def write_deck(deck, folder, corner=None, sizes=None):
     folder.mkdir(parents=True, exist_ok=True)
-    for name in SUPPORT:
-        shutil.copy(HERE / name, folder / name)
+    for path in SUPPORT:
+        shutil.copy(path, folder / path.name)
     text = (HERE / deck).read_text()
     if corner:
         lib, temp, supply, _ = ALL_CORNERS[corner]
