@@ -181,3 +181,45 @@ A reader who had no part in the work was given the plan, the specification and a
      - README, cell table.
 
 The reader found these budgets closing: the offset (2.8 mV at 3 sigma for the pair and sinks, leaving 1.17 mV sigma for the load), the branch margin with ideal references, the sink headroom at the fold node (36 mV to spare at ff, 85 C, with the cascode bias holding the sink drain between 0.23 V and 0.26 V), the reference diode voltages, the isolation fingers' leakage (0.35 pA at ff, 85 C), the length-of-diffusion term of the long rows (about 0.03 mV of offset), noise, start-up and the fold-node pole. The noise and stability lines were estimates and were not simulated.
+
+Review of the pseudo-resistor change
+------------------------------------
+
+The five cases below come from the review of the plan's pseudo-resistor (PR-1 to PR-5 of the plan's review). Each row gives what study/pseudo_res now shows for it, with the command that made the figure (all with ``--vref 0.45`` unless stated). The cell is not built yet, and signoff/pending carries it under eurymatch:cell:pseudo_res.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - PR-1
+     - high
+     - Four pairs with their wells tied to m settle at 255 mV instead of 400 mV at tt, because the well's 25 fF holds m still at 1 kHz. The study shows that a followed well fails the same way when its follower cannot slew it. With the well of a shared-well circuit at its drawn size (1400 um2) the output drifts by -202 mV to -204 mV at the three corners, and with a split well and a coupling capacitor by -214 mV to -290 mV. Only the shared-well circuit with a 22 um2 well passes (drift 10 mV to 20 mV, THD at most 0.25 %).
+     - Open. The follower must lift the well and everything coupled to it faster than m rises (about 1 V/ms next to the output), which takes at least three times C times 1 V/ms. The buffered-well circuit is drawn for that and has not been run to steady state, because its operating point fails at ff, 1.1 V, 85 C.
+     - ``followed.py followed_thd.cir`` with followed_shared_well.inc, followed_shared_well_real.inc and followed_split_well.inc.
+   * - PR-2
+     - high
+     - A level shift that only lowers the gate leaves ff, 1.1 V, 85 C at a 213 Hz corner.
+     - The level shift holds its own replica Q of element units in a loop through a common-gate device, so the gate sits wherever Q needs it. m - g runs from +0.33 V (ss, 1.1 V, 0 C) to -0.17 V (ff, 1.1 V, 85 C) in the shared-well circuit, and f_lower stays between 11.5 Hz and 17.9 Hz at every corner and crossing.
+     - ``followed.py followed_op.cir --circuit followed_shared_well.inc --ipr 4.5e-9``.
+   * - PR-3
+     - high
+     - The leakage of three wells through the first pair sinks both inputs by 99 mV at ss, 85 C.
+     - The followers carry the well leakage, not the elements. With every well diode in the deck the inputs sit 1.6 mV (shared well) and 2.1 mV (split well) above vref at ss_1v1_85c, and within 40 uV of each other.
+     - ``followed.py followed_op.cir``, figures inn_mv and inp_mv.
+   * - PR-4
+     - medium
+     - One wide replica device mistracks the elements by 3.2 to 8.6 times over the corners.
+     - The replica in each level shift is k units identical to an element, at the elements' own bias. f_lower of the shared-well circuit is 16.1 Hz to 16.7 Hz at the three corners, and the hand value from Q's current (17.7 Hz) lies within 7 % of the 16.5 Hz simulated at tt. This puts a replica in every pair instead of one in pr_bias, because a shift that follows an element's threshold needs an element at the shifted node.
+     - ``followed.py followed_op.cir``, f_lower and q_total_pa. The hand calculation in study/pseudo_res/README.rst.
+   * - PR-5
+     - medium
+     - At ss, 1.1 V, 0 C the gates must sit 0.07 V to 0.2 V above vss, and the level shift's output device drops out above about 20 Hz.
+     - With the element units widened to 1 um and vref at 0.45 V the gate sits at 0.12 V (shared well) and 0.14 V (split well) at ss, 1.1 V, 0 C, above 4 kT/q. At vref = 0.40 V it is 0.074 V, short of the window. vref at 0.45 V asks the OTA to tie the input pair's wells to its tail (MR-1). Without a body bias (the buffered well) the gate sits at 0.21 V.
+     - ``followed.py followed_op.cir --circuit followed_shared_well.inc --ipr 4.5e-9`` at ``--vref 0.4`` and ``--vref 0.45``, figure gate_n1.
+
+No reader outside the work has been given this change yet. That review follows once a circuit passes every case above.
