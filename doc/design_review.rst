@@ -162,7 +162,7 @@ A reader who had no part in the work was given the plan, the specification and a
    * - MR-2
      - medium
      - The combined library gives res_xhigh_po no temperature coefficient, where the kit's model card means about -2.5e-3 per kelvin. Applied to the 2.35 uA typical total, the card gives 2.85 uA at ss_1v1_85c and the combined library 2.44 uA, so sign-off would pass a typical total of up to 3.74 uA, and nothing in CI holds the plan's 2.4 uA ceiling.
-     - No change to the primitives. The sizing code of plan step 4 must apply the card's tc1 and tc2 by hand and print that supply current beside sign-off's. The pending row eurymatch:doc:sizing says so. A test fails if the kit starts to apply the coefficient.
+     - No change to the primitives. The sizing code of plan step 4 must apply the card's tc1 and tc2 in its own budget and print that supply current beside sign-off's. The pending row eurymatch:doc:sizing says so. A test fails if the kit starts to apply the coefficient.
      - study/res_tc (``./run.sh``). tests/test_kit_models.py.
    * - MR-3
      - medium

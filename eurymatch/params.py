@@ -20,6 +20,11 @@ def _number(name, value):
     return kit.snap(value)
 
 
+def _one_of(name, value, choices, what):
+    if value not in choices:
+        _refuse(name, f"{value} is not {what} ({' or '.join(choices)})")
+
+
 def is_mirrored(sequence):
     return len(sequence) >= 2 and sequence == sequence[::-1]
 
@@ -107,10 +112,8 @@ class PairSplit(Primitive):
 
     def __post_init__(self):
         super().__post_init__()
-        if self.device not in kit.MOS:
-            _refuse("device", f"{self.device} is not a transistor")
-        if self.pattern not in ("common_centroid_2d", "ABBA"):
-            _refuse("pattern", f"{self.pattern} is not a placement of pair_split (common_centroid_2d or ABBA)")
+        _one_of("device", self.device, tuple(kit.MOS), "a transistor")
+        _one_of("pattern", self.pattern, ("common_centroid_2d", "ABBA"), "a placement of pair_split")
         # each half sits in two mirrored places, each with an even finger count to share sources
         if self.fingers % 4:
             _refuse("fingers", f"{self.fingers} fingers per half is not a multiple of 4")
@@ -171,8 +174,7 @@ class ResArray(Primitive):
         super().__post_init__()
         if self.device != "res_xhigh_po":
             _refuse("device", f"{self.device} is not res_xhigh_po")
-        if self.pattern not in ("ABBA", "interdigitated"):
-            _refuse("pattern", f"{self.pattern} is not a one-row placement (ABBA or interdigitated)")
+        _one_of("pattern", self.pattern, ("ABBA", "interdigitated"), "a one-row placement")
         if not self.names or len(set(self.names)) != len(self.names) or not all(
                 isinstance(name, str) and name.isidentifier() for name in self.names):
             _refuse("names", f"{self.names!r} must be distinct resistor names")
@@ -216,10 +218,8 @@ class MirrorDegen(Primitive):
 
     def __post_init__(self):
         super().__post_init__()
-        if self.device not in kit.MOS:
-            _refuse("device", f"{self.device} is not a transistor")
-        if self.pattern not in ("ABBA", "interdigitated"):
-            _refuse("pattern", f"{self.pattern} is not a one-row placement (ABBA or interdigitated)")
+        _one_of("device", self.device, tuple(kit.MOS), "a transistor")
+        _one_of("pattern", self.pattern, ("ABBA", "interdigitated"), "a one-row placement")
         if not self.outputs or len(set(self.outputs)) != len(self.outputs) or not all(
                 isinstance(net, str) and net.isidentifier() and net not in ("g", "vss", "vdd") for net in self.outputs):
             _refuse("outputs", f"{self.outputs!r} must be distinct drain net names other than g, vss and vdd")

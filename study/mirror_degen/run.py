@@ -194,7 +194,7 @@ def main():
     parser.add_argument("--no-mc", action="store_true")
     parser.add_argument("--seeds", nargs=2, type=int, default=[1, 40], metavar=("FIRST", "LAST"))
     parser.add_argument("--resistor-tc", action="store_true",
-                        help="also run the corners with the kit resistor TC applied by hand")
+                        help="also run the corners with the kit resistor TC applied through the segment length")
     args = parser.parse_args()
 
     sizes = deck_params()
