@@ -185,7 +185,7 @@ The reader found these budgets closing: the offset (2.8 mV at 3 sigma for the pa
 Review of the pseudo-resistor change
 ------------------------------------
 
-The five cases below come from the review of the plan's pseudo-resistor (PR-1 to PR-5 of the plan's review). Each row gives what study/pseudo_res now shows for it, with the command that made the figure (all with ``--vref 0.45`` unless stated). The cell is not built yet, and signoff/pending carries it under eurymatch:cell:pseudo_res.
+The five cases below come from the review of the plan's pseudo-resistor (PR-1 to PR-5 of the plan's review). Each row gives what study/pseudo_res shows for the circuit in study/pseudo_res/followed.inc, with the command that made the figure (``python3 followed.py DECK`` from that folder, vref 0.45 V). The cell is not laid out yet, and signoff/pending carries it under eurymatch:cell:pseudo_res.
 
 .. list-table::
    :header-rows: 1
@@ -198,28 +198,28 @@ The five cases below come from the review of the plan's pseudo-resistor (PR-1 to
      - covered by
    * - PR-1
      - high
-     - Four pairs with their wells tied to m settle at 255 mV instead of 400 mV at tt, because the well's 25 fF holds m still at 1 kHz. The study shows that a followed well fails the same way when its follower cannot slew it. With the well of a shared-well circuit at its drawn size (1400 um2) the output drifts by -202 mV to -204 mV at the three corners, and with a split well and a coupling capacitor by -214 mV to -290 mV. Only the shared-well circuit with a 22 um2 well passes (drift 10 mV to 20 mV, THD at most 0.25 %).
-     - Open. The follower must lift the well and everything coupled to it faster than m rises (about 1 V/ms next to the output), which takes at least three times C times 1 V/ms. The buffered-well circuit is drawn for that and has not been run to steady state, because its operating point fails at ff, 1.1 V, 85 C.
-     - ``followed.py followed_thd.cir`` with followed_shared_well.inc, followed_shared_well_real.inc and followed_split_well.inc.
+     - Four pairs with their wells tied to m settle at 255 mV instead of 400 mV at tt, because the well's 25 fF holds m still at 1 kHz. The study found that a followed well fails the same way when its follower cannot slew it: with the well at its drawn size the earlier circuits drifted by -202 mV to -290 mV (commit cb73ff4).
+     - A buffer at 1.5 nA holds the elements' well and the replica's source and well on a copy of m, and 72 fF MiM from m to each end keeps m at the pair's midpoint. Drift -10.6 mV to -19.2 mV and THD at most 0.090 % at every corner and crossing, with every well diode in the deck. The margin is thin at ss, 1.1 V, 0 C (-19.2 mV against 20 mV).
+     - ``followed.py followed_thd.cir``.
    * - PR-2
      - high
      - A level shift that only lowers the gate leaves ff, 1.1 V, 85 C at a 213 Hz corner.
-     - The level shift holds its own replica Q of element units in a loop through a common-gate device, so the gate sits wherever Q needs it. m - g runs from +0.33 V (ss, 1.1 V, 0 C) to -0.17 V (ff, 1.1 V, 85 C) in the shared-well circuit, and f_lower stays between 11.5 Hz and 17.9 Hz at every corner and crossing.
-     - ``followed.py followed_op.cir --circuit followed_shared_well.inc --ipr 4.5e-9``.
+     - Each level shift holds its own replica Q of element units in a loop through a common-gate device, so the gate sits wherever Q needs it. m - g runs from +0.219 V (ss, 1.1 V, 0 C) to -0.184 V (ff, 1.1 V, 85 C), and f_lower stays between 6.7 Hz and 14.5 Hz at every corner and crossing.
+     - ``followed.py followed_op.cir``.
    * - PR-3
      - high
      - The leakage of three wells through the first pair sinks both inputs by 99 mV at ss, 85 C.
-     - The followers carry the well leakage, not the elements. With every well diode in the deck the inputs sit 1.6 mV (shared well) and 2.1 mV (split well) above vref at ss_1v1_85c, and within 40 uV of each other.
+     - The buffers carry the well leakage, not the elements. With every well diode in the deck inp sits 0.05 mV from vref at ss_1v1_85c, and never more than 1.1 mV from it at any point.
      - ``followed.py followed_op.cir``, figures inn_mv and inp_mv.
    * - PR-4
      - medium
      - One wide replica device mistracks the elements by 3.2 to 8.6 times over the corners.
-     - The replica in each level shift is k units identical to an element, at the elements' own bias. f_lower of the shared-well circuit is 16.1 Hz to 16.7 Hz at the three corners, and the hand value from Q's current (17.7 Hz) lies within 7 % of the 16.5 Hz simulated at tt. This puts a replica in every pair instead of one in pr_bias, because a shift that follows an element's threshold needs an element at the shifted node.
+     - The replica in each level shift is 20 units identical to an element, at the elements' own bias. f_lower moves from 6.7 Hz to 14.5 Hz over every corner and crossing, and the hand value from Q's current (9.7 Hz) lies within 2 % of the 9.59 Hz simulated at tt. A replica sits in every pair instead of once in pr_bias, because a shift that follows an element's threshold needs an element at the shifted node.
      - ``followed.py followed_op.cir``, f_lower and q_total_pa. The hand calculation in study/pseudo_res/README.rst.
    * - PR-5
      - medium
      - At ss, 1.1 V, 0 C the gates must sit 0.07 V to 0.2 V above vss, and the level shift's output device drops out above about 20 Hz.
-     - With the element units widened to 1 um and vref at 0.45 V the gate sits at 0.12 V (shared well) and 0.14 V (split well) at ss, 1.1 V, 0 C, above 4 kT/q. At vref = 0.40 V it is 0.074 V, short of the window. vref at 0.45 V asks the OTA to tie the input pair's wells to its tail (MR-1). Without a body bias (the buffered well) the gate sits at 0.21 V.
-     - ``followed.py followed_op.cir --circuit followed_shared_well.inc --ipr 4.5e-9`` at ``--vref 0.4`` and ``--vref 0.45``, figure gate_n1.
+     - With no body bias on the elements the gate sits at 0.231 V at ss, 1.1 V, 0 C, and both devices that drive it keep at least 4 kT/q (S 0.112 V, C 0.120 V, against 0.094 V). At vref = 0.40 V C keeps 0.073 V, short of it, so vref is 0.45 V, which asks the OTA to tie the input pair's wells to its tail (MR-1).
+     - ``followed.py followed_op.cir`` with and without ``--vref 0.4``, figures drain_n1 and common_n1.
 
-No reader outside the work has been given this change yet. That review follows once a circuit passes every case above.
+The centring capacitors add about 18 fF across each pseudo-resistor, in parallel with Cf, and the gain at 1 kHz is 39.17 dB at every point of the study, 0.17 dB above the row's floor before any loss of a real OTA. A reader with no part in the change was given the plan, the specification and this circuit, and its findings follow below.

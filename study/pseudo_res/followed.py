@@ -38,7 +38,7 @@ def run(deck, circuit, ipr_tt, corner, vref, folder):
     shutil.copy(HERE / circuit, folder / "followed.inc")
     ipr = ipr_tt * (temperature + 273.15) / 300.15
     (folder / "corner.inc").write_text(
-        f"{lib}\n.temp {temperature}\n.param supply={supply} vref={vref} ipr={ipr:.6g}\n")
+        f"{lib}\n.temp {temperature}\n.param supply={supply} vref={vref} ipr={ipr:.6g} celsius={temperature}\n")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=3600)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     figures = {}
@@ -58,9 +58,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--corners", nargs="+", default=list(ALL), choices=list(ALL))
-    parser.add_argument("--circuit", default="followed_buffered.inc")
+    parser.add_argument("--circuit", default="followed.inc")
     parser.add_argument("--ipr", type=float, default=1.1e-9, help="ipr at 27 C, which scales as T")
-    parser.add_argument("--vref", type=float, default=0.4)
+    parser.add_argument("--vref", type=float, default=0.45)
     parser.add_argument("--run", default=str(ROOT / "build/study/pseudo_res"))
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)

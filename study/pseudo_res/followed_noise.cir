@@ -5,9 +5,9 @@ Followed pseudo-resistor: input noise that the pseudo-resistors and their bias a
 vdd vdd 0 {supply}
 vref ref 0 {vref}
 iipr vdd vn {ipr}
-Xb vn vdd vp vpl vbc prbias
+Xb vn vdd vp vbc prbias
 vin in 0 dc 0 ac 1
-Xa in out inp inm ref vdd vn vp vpl vbc amplifier
+Xa in out inp inm ref vdd vn vp vbc amplifier
 .include followed_start.inc
 
 .control

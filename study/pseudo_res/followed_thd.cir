@@ -5,10 +5,10 @@ Followed pseudo-resistor: THD and output DC drift at 400 mVpp and 1 kHz, to stea
 vdd vdd 0 {supply}
 vref ref 0 {vref}
 iipr vdd vn {ipr}
-Xb vn vdd vp vpl vbc prbias
-* 2.02 mV at the input gives 400 mVpp at the output at 39.9 dB
-vin in 0 dc 0 sin(0 2.02m 1k)
-Xa in out inp inm ref vdd vn vp vpl vbc amplifier
+Xb vn vdd vp vbc prbias
+* 2.2 mV at the input gives 400 mVpp at the output at 39.2 dB
+vin in 0 dc 0 sin(0 2.2m 1k)
+Xa in out inp inm ref vdd vn vp vbc amplifier
 .include followed_start.inc
 
 .control
