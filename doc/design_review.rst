@@ -199,27 +199,61 @@ The five cases below come from the review of the plan's pseudo-resistor (PR-1 to
    * - PR-1
      - high
      - Four pairs with their wells tied to m settle at 255 mV instead of 400 mV at tt, because the well's 25 fF holds m still at 1 kHz. The study found that a followed well fails the same way when its follower cannot slew it: with the well at its drawn size the earlier circuits drifted by -202 mV to -290 mV (commit cb73ff4).
-     - A buffer at 1.5 nA holds the elements' well and the replica's source and well on a copy of m, and 72 fF MiM from m to each end keeps m at the pair's midpoint. Drift -10.6 mV to -19.2 mV and THD at most 0.090 % at every corner and crossing, with every well diode in the deck. The margin is thin at ss, 1.1 V, 0 C (-19.2 mV against 20 mV).
+     - A buffer at 1.5 nA holds the elements' well and the replica's source and well on a copy of m, and 72 fF MiM from m to each end keeps m at the pair's midpoint. Drift -6.3 mV to -8.7 mV at the three corners and at ff, 1.1 V, 85 C, and -17.0 mV to -19.8 mV at ss, 1.1 V, 0 C, with THD at most 0.100 % and every well diode in the deck. Still open at ss, 1.1 V, 0 C, see PRR-1 and PRR-2.
      - ``followed.py followed_thd.cir``.
    * - PR-2
      - high
      - A level shift that only lowers the gate leaves ff, 1.1 V, 85 C at a 213 Hz corner.
-     - Each level shift holds its own replica Q of element units in a loop through a common-gate device, so the gate sits wherever Q needs it. m - g runs from +0.219 V (ss, 1.1 V, 0 C) to -0.184 V (ff, 1.1 V, 85 C), and f_lower stays between 6.7 Hz and 14.5 Hz at every corner and crossing.
+     - Each level shift holds its own replica Q of element units in a loop through a common-gate device, so the gate sits wherever Q needs it. m - g runs from +0.221 V (ss, 1.1 V, 0 C) to -0.176 V (ff, 1.1 V, 85 C), and f_lower stays between 7.0 Hz and 15.3 Hz at every corner and crossing.
      - ``followed.py followed_op.cir``.
    * - PR-3
      - high
      - The leakage of three wells through the first pair sinks both inputs by 99 mV at ss, 85 C.
-     - The buffers carry the well leakage, not the elements. With every well diode in the deck inp sits 0.05 mV from vref at ss_1v1_85c, and never more than 1.1 mV from it at any point.
+     - The buffers carry the well leakage, not the elements. With every well diode in the deck inp sits 0.41 mV from vref at ss_1v1_85c, and never more than 2.1 mV from it at any point.
      - ``followed.py followed_op.cir``, figures inn_mv and inp_mv.
    * - PR-4
      - medium
      - One wide replica device mistracks the elements by 3.2 to 8.6 times over the corners.
-     - The replica in each level shift is 20 units identical to an element, at the elements' own bias. f_lower moves from 6.7 Hz to 14.5 Hz over every corner and crossing, and the hand value from Q's current (9.7 Hz) lies within 2 % of the 9.59 Hz simulated at tt. A replica sits in every pair instead of once in pr_bias, because a shift that follows an element's threshold needs an element at the shifted node.
+     - The replica in each level shift is 20 units identical to an element, at the elements' own bias. f_lower moves from 7.0 Hz to 15.3 Hz over every corner and crossing, and the hand value from Q's current (11.3 Hz) lies within 10 % of the 10.26 Hz simulated at tt. A replica sits in every pair instead of once in pr_bias, because a shift that follows an element's threshold needs an element at the shifted node.
      - ``followed.py followed_op.cir``, f_lower and q_total_pa. The hand calculation in study/pseudo_res/README.rst.
    * - PR-5
      - medium
      - At ss, 1.1 V, 0 C the gates must sit 0.07 V to 0.2 V above vss, and the level shift's output device drops out above about 20 Hz.
-     - With no body bias on the elements the gate sits at 0.231 V at ss, 1.1 V, 0 C, and both devices that drive it keep at least 4 kT/q (S 0.112 V, C 0.120 V, against 0.094 V). At vref = 0.40 V C keeps 0.073 V, short of it, so vref is 0.45 V, which asks the OTA to tie the input pair's wells to its tail (MR-1).
+     - With no body bias on the elements the gate sits at 0.229 V at ss, 1.1 V, 0 C, and both devices that drive it keep at least 4 kT/q (S 0.112 V, C 0.116 V, against 0.094 V). At vref = 0.40 V C keeps 0.068 V, short of it, so vref is 0.45 V, which asks the OTA to tie the input pair's wells to its tail (MR-1).
      - ``followed.py followed_op.cir`` with and without ``--vref 0.4``, figures drain_n1 and common_n1.
 
-The centring capacitors add about 18 fF across each pseudo-resistor, in parallel with Cf, and the gain at 1 kHz is 39.17 dB at every point of the study, 0.17 dB above the row's floor before any loss of a real OTA. A reader with no part in the change was given the plan, the specification and this circuit, and its findings follow below.
+The centring capacitors add about 18 fF across each pseudo-resistor, in parallel with Cf, and the gain at 1 kHz is 39.19 dB to 39.22 dB at every point of the study, about 0.2 dB above the row's floor.
+
+A reader with no part in the change was given the plan, the specification and the circuit of commit d360726 (the present one before the sink's cascode and the long followers) with its study figures. It ran its own decks, which are not committed. Its findings stand for the present circuit until they are run on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - PRR-1
+     - high
+     - The study's devices carry no junction capacitance and its MiM units no bottom plate. About 3 fF from m to ground (the centring capacitors' bottom plates) and 10 fF on g (C's drains and wiring) take the drift at ss, 1.1 V, 0 C from -19.1 mV to -26.0 mV (R/C low) and -23.8 mV (R/C high), and at tt to -19.2 mV.
+     - Open. The proposed fix is a metal2 shield on xp under each centring capacitor and under the gate routing, so these parasitics load a node that follows m, and then the drift study on the extracted netlist at the crossings.
+     - Not covered yet. Held in signoff/pending under eurymatch:cell:pseudo_res.
+   * - PRR-2
+     - high
+     - At ss, 1.1 V, 0 C the drift passes 20 mV at 438 mVpp (-23.2 mV) and at vref = 0.50 V (-24.2 mV). The buffer's y sits about 0.42 V above m, and its source Y keeps 84 mV at the positive peak. The present circuit shows the same limit as 22 % of odd symmetry at that crossing.
+     - Open. The follower's Vsg must fall so that Y keeps about 4 kT/q at the peak, and vref must stay at or below 0.45 V. A lower Vsg conflicts with A2, a diode whose Vds is its Vsg, at ff, 85 C.
+     - ``followed.py followed_rows.cir`` (odd symmetry at ss, 1.1 V, 0 C). The swing case is not covered yet.
+   * - PRR-3
+     - medium
+     - A start-up timer that pulls every gate to vss sinks Y's current through Q and C, so xp falls to 0.22 V while m stays at 0.45 V, and the element sources are forward-biased by 0.23 V during the hold.
+     - Open, with the timer (plan step 6). The timer must open C or pull the gates through a limited current. The release was clean in the reader's run (gain normal within 1 ms, output DC within 20 mV by about 50 ms).
+     - Pending row eurymatch:cell:pr_bias_timer.
+   * - PRR-4
+     - low
+     - About 4,700 um2 a pair, most of it the buffer sink X (40 units of W 1 um, L 20 um) and the 1 pF hold capacitor. Four pairs and the rest of the design estimate to about 0.066 mm2, over the plan's 0.06 mm2 and under the 0.1 mm2 stretch row.
+     - Open. A bias line at ten times the unit current would make X four units.
+     - Not covered yet.
+
+The reader found these closing: the gain (39.16 dB with about 0.2 dB of margin), the drift against element, follower and load mismatch (0.1 mV to 0.7 mV), the latch of the Q and C loop (4.6 sigma of margin), the loop's step response (monotonic, about 1.7 ms), recovery from an overload, the timer's release, the bias current against the 0.2 uA row, PSRR through the bias lines, and vref against the 0.49 V input ceiling of MR-1. Its noise figure by the hand formula (0.5 uVrms) did not agree with the study's 0.13 uVrms for that circuit. The present circuit gives 0.87 uVrms, within a factor of 2 of the hand figure.

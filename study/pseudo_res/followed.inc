@@ -20,12 +20,15 @@ Xe2 b g m xp sky130_fd_pr__pfet_01v8_lvt W=1 L=10
 Xq d g xp xp sky130_fd_pr__pfet_01v8_lvt W=1 L=10 m={k}
 
 * well follower
-* A2 has Vds = Vsg; it is drawn long so that this stays above about 2 kT/q at ff 85 C
-* and A2 runs at A's current density although A's drain is at ground.
-XA 0 m y y sky130_fd_pr__pfet_01v8_lvt W=1 L=3
-XA2 xp xp y y sky130_fd_pr__pfet_01v8_lvt W=1 L=3
+* A and A2 are long, so that the different drain voltages of the follower and the diode
+* move their current densities apart as little as possible.
+XA 0 m y y sky130_fd_pr__pfet_01v8_lvt W=10 L=10
+XA2 xp xp y y sky130_fd_pr__pfet_01v8_lvt W=10 L=10
 XY y vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=20 m={2*buffer/10}
-XX xp vn 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=20 m={buffer}
+* the sink's cascode holds its drain near d, because a sink whose current follows xp's
+* level makes the copy of m, and so the conductance, depend on the level (odd symmetry)
+XX x1 vn 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=20 m={buffer}
+XXc xp vbc x1 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=4 m={buffer}
 
 * level shift loop, Q carries S minus L
 XS d vn 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=20 m=4

@@ -59,7 +59,7 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--corners", nargs="+", default=list(ALL), choices=list(ALL))
     parser.add_argument("--circuit", default="followed.inc")
-    parser.add_argument("--ipr", type=float, default=1.1e-9, help="ipr at 27 C, which scales as T")
+    parser.add_argument("--ipr", type=float, default=1.65e-9, help="ipr at 27 C, which scales as T")
     parser.add_argument("--vref", type=float, default=0.45)
     parser.add_argument("--run", default=str(ROOT / "build/study/pseudo_res"))
     parser.add_argument("--jobs", type=int, default=3)
