@@ -4,7 +4,8 @@ PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := pseudo_res pr_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard eurymatch/*.py eurymatch/magic/*.py)
 

@@ -1,4 +1,4 @@
-from .params import MirrorDegen, PairSplit, ResArray, Ring
+from .params import MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 
 CELLS = {
     "pair_split": PairSplit(w=10, l=2, fingers=8, pattern="common_centroid_2d", dummies=3),
@@ -13,4 +13,6 @@ CELLS = {
     "mirror_degen_tail": MirrorDegen(device="pfet_01v8_lvt", w=10, l=7.5, outputs=("tail",), ratio=64,
                                      reference_series=2, fingers=2, pattern="ABBA", dummies=2, res_w=0.69, res_l=9.9,
                                      res_segments=1),
+    "pseudo_res": PseudoRes(w=1, l=10, pairs=2, replica=20),
+    "pr_bias": PrBias(w=1, l=20, ratio=30, pdiode=10, stack=3),
 }

@@ -38,20 +38,20 @@ def check_pattern(pattern):
         _refuse("pattern", f"{pattern} is not mirrored, so the centroids of its devices do not coincide")
 
 
-def _check_mos(device, w, l):
+def _check_mos(device, w, l, names=("w", "l")):
     rule = kit.MOS[device]
     if device == "nfet_03v3_nvt":
         if not any(low <= l <= high for low, high in kit.NVT_L_BINS):
             nearest = kit.nearest_in_range(l, kit.NVT_L_BINS[0][0], kit.NVT_L_BINS[-1][1])
-            _refuse("l", f"{l} um has no model bin for nfet_03v3_nvt, nearest legal l is {nearest} um")
+            _refuse(names[1], f"{l} um has no model bin for nfet_03v3_nvt, nearest legal l is {nearest} um")
         if not any(low <= w <= high for low, high in kit.NVT_W_BINS):
             nearest = kit.nearest_in_range(w, kit.NVT_W_BINS[0][0], kit.NVT_W_BINS[-1][1])
-            _refuse("w", f"{w} um has no model bin for nfet_03v3_nvt, nearest legal w is {nearest} um")
+            _refuse(names[0], f"{w} um has no model bin for nfet_03v3_nvt, nearest legal w is {nearest} um")
         return
     if not rule["lmin"] <= l <= rule["lmax"]:
-        _refuse("l", f"{l} um is outside {rule['lmin']} to {rule['lmax']} um for {device}")
+        _refuse(names[1], f"{l} um is outside {rule['lmin']} to {rule['lmax']} um for {device}")
     if not rule["wmin"] <= w <= rule["wmax"]:
-        _refuse("w", f"{w} um is outside {rule['wmin']} to {rule['wmax']} um for {device}")
+        _refuse(names[0], f"{w} um is outside {rule['wmin']} to {rule['wmax']} um for {device}")
 
 
 def _check_res(w, l, names=("w", "l")):
@@ -62,13 +62,13 @@ def _check_res(w, l, names=("w", "l")):
         _refuse(names[1], f"{l} um is outside {kit.RES_LMIN} to {kit.RES_LMAX} um for res_xhigh_po")
 
 
-def _check_size(device, w, l):
+def _check_size(device, w, l, names=("w", "l")):
     if device in kit.MOS:
-        _check_mos(device, w, l)
+        _check_mos(device, w, l, names)
     elif device == "res_xhigh_po":
-        _check_res(w, l)
+        _check_res(w, l, names)
     else:
-        for name, value in (("w", w), ("l", l)):
+        for name, value in zip(names, (w, l)):
             if not kit.MIM_MIN <= value <= kit.MIM_MAX:
                 _refuse(name, f"{value} um is outside {kit.MIM_MIN} to {kit.MIM_MAX} um for a cap_mim_m3_1 unit")
 
@@ -283,3 +283,79 @@ class MirrorDegen(Primitive):
         centre = ["g"] * (self.ratio * self.res_segments)
         placed = mirrored_sequence(self.outputs, self.res_segments, self.pattern, centre=centre)
         return [None] * self.res_dummies + placed + [None] * self.res_dummies
+
+
+@dataclass(frozen=True, kw_only=True)
+class PseudoRes(Primitive):
+    """Both feedback pseudo-resistors: back-to-back pfet pairs with buffered wells and replica level shifts.
+
+    w and l size one element. In each pair the replica Q is replica elements, the buffer is a
+    follower and a matched diode of follow_w by follow_l, fed by source PMOS units and drained
+    by buffer NMOS units behind a cascode, and the level-shift loop is sink NMOS units, a stack
+    of load PMOS units and common gate devices of gate_w by gate_l. Current units are unit_w by
+    unit_l. Each pair's gate holds hold MiM units of cap_w to the well, and each end of a pair
+    one MiM of centre_w to the common source.
+    """
+
+    device: str = "pfet_01v8_lvt"
+    pairs: int = 2
+    replica: int = 20
+    follow_w: float = 10.0
+    follow_l: float = 10.0
+    source: int = 8
+    buffer: int = 40
+    sink: int = 4
+    load: int = 5
+    common: int = 8
+    hold: int = 5
+    unit_w: float = 1.0
+    unit_l: float = 20.0
+    gate_w: float = 1.0
+    gate_l: float = 4.0
+    cap_w: float = 10.0
+    centre_w: float = 6.0
+
+    def __post_init__(self):
+        super().__post_init__()
+        _one_of("device", self.device, ("pfet_01v8_lvt",), "the element of a pseudo-resistor")
+        for name in ("pairs", "replica", "source", "buffer", "sink", "load", "common", "hold"):
+            _positive_int(name, getattr(self, name))
+        for name in ("follow_w", "follow_l", "unit_w", "unit_l", "gate_w", "gate_l", "cap_w", "centre_w"):
+            object.__setattr__(self, name, _number(name, getattr(self, name)))
+        _check_mos("pfet_01v8_lvt", self.follow_w, self.follow_l, ("follow_w", "follow_l"))
+        _check_mos("pfet_01v8_lvt", self.unit_w, self.unit_l, ("unit_w", "unit_l"))
+        _check_mos("nfet_01v8_lvt", self.unit_w, self.unit_l, ("unit_w", "unit_l"))
+        _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
+        _check_size("cap_mim_m3_1", self.cap_w, self.cap_w, ("cap_w", "cap_w"))
+        _check_size("cap_mim_m3_1", self.centre_w, self.centre_w, ("centre_w", "centre_w"))
+        if self.fingers != 1 or self.multiplier != 1:
+            _refuse("multiplier", "pseudo_res repeats units, so fingers and multiplier must be 1")
+
+
+@dataclass(frozen=True, kw_only=True)
+class PrBias(Primitive):
+    """ipr into a diode of ratio NMOS units, and the lines vp and vbc of pseudo_res.
+
+    The PMOS diode takes pdiode NMOS units, and vbc is a stack of stack gate devices on one PMOS unit.
+    """
+
+    device: str = "nfet_01v8_lvt"
+    w: float = 1.0
+    l: float = 20.0
+    ratio: int = 30
+    pdiode: int = 10
+    stack: int = 3
+    gate_w: float = 1.0
+    gate_l: float = 4.0
+
+    def __post_init__(self):
+        super().__post_init__()
+        _one_of("device", self.device, ("nfet_01v8_lvt",), "the mirror unit of pr_bias")
+        for name in ("ratio", "pdiode", "stack"):
+            _positive_int(name, getattr(self, name))
+        for name in ("gate_w", "gate_l"):
+            object.__setattr__(self, name, _number(name, getattr(self, name)))
+        _check_mos("pfet_01v8_lvt", self.w, self.l)
+        _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
+        if self.fingers != 1 or self.multiplier != 1:
+            _refuse("multiplier", "pr_bias repeats units, so fingers and multiplier must be 1")

@@ -1,7 +1,7 @@
 from collections import Counter
 
 from . import kit
-from .params import MirrorDegen, PairSplit, ResArray, Ring
+from .params import MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 
 
 def _title(name, params):
@@ -89,7 +89,70 @@ def mirror_degen(params: MirrorDegen, name):
     return "\n".join(lines) + "\n"
 
 
-WRITERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen}
+def _mos(device, w, l):
+    return f"{kit.model_name(device)} W={w:g} L={l:g}"
+
+
+def pseudo_res(params: PseudoRes, name):
+    element = _mos(params.device, params.w, params.l)
+    follow = _mos("pfet_01v8_lvt", params.follow_w, params.follow_l)
+    psource = _mos("pfet_01v8_lvt", params.unit_w, params.unit_l)
+    nsource = _mos("nfet_01v8_lvt", params.unit_w, params.unit_l)
+    gate = _mos("nfet_01v8_lvt", params.gate_w, params.gate_l)
+    hold = f"{kit.model_name('cap_mim_m3_1')} W={params.cap_w:g} L={params.cap_w:g}"
+    centre = f"{kit.model_name('cap_mim_m3_1')} W={params.centre_w:g} L={params.centre_w:g}"
+    lines = [_title(name, params), f".subckt {name} out inn ref inp vn vp vbc vdd vss"]
+    for side, first, last in (("n", "out", "inn"), ("p", "ref", "inp")):
+        ends = [first] + [f"{side}{index}" for index in range(1, params.pairs)] + [last]
+        for index, (a, b) in enumerate(zip(ends, ends[1:]), start=1):
+            node = f"{side}{index}"
+            m, g, well, y, d, cascode = (f"{node}{suffix}" for suffix in ("m", "g", "w", "y", "d", "x"))
+            tag = f"X{node.upper()}"
+            lines += [
+                f"{tag}E1 {a} {g} {m} {well} {element}",
+                f"{tag}E2 {b} {g} {m} {well} {element}",
+                f"{tag}REPLICA {d} {g} {well} {well} {element} m={params.replica}",
+                f"{tag}FOLLOW vss {m} {y} {y} {follow}",
+                f"{tag}COPY {well} {well} {y} {y} {follow}",
+                f"{tag}SOURCE {y} vp vdd vdd {psource} m={params.source}",
+                f"{tag}BUFFER {cascode} vn vss vss {nsource} m={params.buffer}",
+                f"{tag}CASCODE {well} vbc {cascode} vss {gate} m={params.buffer}",
+                f"{tag}SINK {d} vn vss vss {nsource} m={params.sink}",
+                f"{tag}COMMON {g} vbc {d} vss {gate} m={params.common}",
+            ]
+            stack = [f"{node}l{step}" for step in range(1, params.load)]
+            for step, (top, bottom) in enumerate(zip(["vdd"] + stack, stack + [g]), start=1):
+                lines.append(f"{tag}LOAD{step} {bottom} vp {top} vdd {psource}")
+            lines += [
+                f"{tag}CENTREA {a} {m} {centre}",
+                f"{tag}CENTREB {b} {m} {centre}",
+                f"{tag}HOLD {g} {well} {hold} m={params.hold}",
+            ]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def pr_bias(params: PrBias, name):
+    nunit = _mos(params.device, params.w, params.l)
+    punit = _mos("pfet_01v8_lvt", params.w, params.l)
+    gate = _mos(params.device, params.gate_w, params.gate_l)
+    lines = [
+        _title(name, params),
+        f".subckt {name} ipr vp vbc vdd vss",
+        f"XIPR ipr ipr vss vss {nunit} m={params.ratio}",
+        f"XVPN vp ipr vss vss {nunit} m={params.pdiode}",
+        f"XVP vp vp vdd vdd {punit}",
+        f"XVBCP vbc vp vdd vdd {punit}",
+    ]
+    stack = [f"vbc{step}" for step in range(1, params.stack)]
+    for step, (top, bottom) in enumerate(zip(["vbc"] + stack, stack + ["vss"]), start=1):
+        lines.append(f"XVBC{step} {top} vbc {bottom} vss {gate}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
+           PseudoRes: pseudo_res, PrBias: pr_bias}
 
 
 def netlist(params, name):

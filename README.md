@@ -32,6 +32,8 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | res_array_wide | the same primitive at the second width, two matched resistors at w 2.85 um, each two 20 um segments in series, ABBA order, one dummy per end | rw1a rw1b rw2a rw2b vss |
 | mirror_degen | NMOS sinks M3a, M3b, M4a and M4b with their degeneration, and the diode-connected reference | g d3a d3b d4a d4b vss |
 | mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
+| pseudo_res | both feedback pseudo-resistors, each two back-to-back pfet_01v8_lvt pairs (W 1 um, L 10 um) with a buffered well, a replica level shift of 20 element units and centring MiM capacitors (study/pseudo_res). Schematic only, not laid out | out inn ref inp vn vp vbc vdd vss |
+| pr_bias | turns ipr (which enters as vn, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Schematic only, not laid out, and without its start-up timer | ipr vp vbc vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
 
@@ -52,6 +54,8 @@ The two mirrors were sized in study/mirror_degen at tt, with the reference curre
 A mirror keeps one diffusion per row. Where two neighbouring places would share a stripe on different nets (two sink sources, or the reference drain and a sink source), one isolation finger with its gate on the off rail (vss, or vdd in the tail) separates them. The schematic lists these fingers too, counted from the same placement. The sink mirror has 14 and the tail 2. The resistor segments form a second row below the transistors, the outputs' segments at the ends and the reference's in the middle, one dummy segment per end. In mirror_degen_tail the resistors sit inside the n-well ring, so their substrate terminal is vdd.
 
 The two-unit references read low against an exact ratio, by 0.8 % in the sinks and 4.2 % in the tail (doc/primitives.rst), so the bias cell sets its reference currents for the currents it needs. The two references together draw 0.055 uA of the plan's 0.2 uA bias row.
+
+The pseudo-resistor cells are schematics in the library and sign-off cells with their own rows (conductance at rest and odd symmetry, benches/pseudo_res.sp), which signoff measures on the schematic until they are laid out. The Makefile lists them under SCHEMATICS, which make netlists builds and make layouts leaves out. The circuit and its study, with the cases it still fails, are in study/pseudo_res.
 
 ## Layout flow
 
