@@ -70,6 +70,17 @@ eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring) on
 
 The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets.
 
+## Changing a cell
+
+Every cell is one parameter object in eurymatch/cells.py. To change a size or a pattern, edit that object, for example the sinks' unit length in `MirrorDegen(..., w=5, l=5, ...)`, and rebuild:
+
+    make                 # netlists, layouts and the geometry check
+    make views           # copy the new netlists into netlist/
+    make test
+    signoff run signoff/preamp.toml
+
+A parameter that the primitive cannot draw (a res_xhigh_po width the generator does not have, an unmirrored pattern, a ratio that does not split evenly about the reference) raises ValueError naming the field, and nothing is written. A new cell takes an entry in eurymatch/cells.py, its name in CELLS (or SCHEMATICS) in the Makefile, and a [[cell]] entry with its ports in signoff/preamp.toml. When a writer changes, the fault patches are written again from the new sources (next section).
+
 ## Fault patches
 
 Each patch in tests/faults/ plants one deliberate bug, and signoff applies it to a copy and expects the named check to fail. tests/faults/make_patches.py writes every patch from the current sources, so after a change to a writer the patches are refreshed with
