@@ -20,6 +20,16 @@ def _number(name, value):
     return kit.snap(value)
 
 
+def _snap_fields(item, names):
+    for name in names:
+        object.__setattr__(item, name, _number(name, getattr(item, name)))
+
+
+def _units_only(item, cell):
+    if item.fingers != 1 or item.multiplier != 1:
+        _refuse("multiplier", f"{cell} repeats units, so fingers and multiplier must be 1")
+
+
 def _one_of(name, value, choices, what):
     if value not in choices:
         _refuse(name, f"{value} is not {what} ({' or '.join(choices)})")
@@ -133,8 +143,7 @@ class Ring:
     def __post_init__(self):
         if self.tap not in ("n", "p"):
             _refuse("tap", f"{self.tap!r} is neither n (n-well ring) nor p (substrate ring)")
-        for name in ("inner_w", "inner_h", "width"):
-            object.__setattr__(self, name, _number(name, getattr(self, name)))
+        _snap_fields(self, ("inner_w", "inner_h", "width"))
         if self.inner_w <= 0 or self.inner_h <= 0:
             _refuse("inner_w" if self.inner_w <= 0 else "inner_h", "the inner box must have a positive size")
         if self.width < 0.6:
@@ -181,8 +190,7 @@ class ResArray(Primitive):
         _positive_int("segments", self.segments)
         if self.segments % 2 and len(self.names) > 1:
             _refuse("segments", f"{self.segments} segments per resistor cannot be split evenly about the centre")
-        if self.fingers != 1 or self.multiplier != 1:
-            _refuse("multiplier", "res_array repeats segments, so fingers and multiplier must be 1")
+        _units_only(self, "res_array")
 
     def sequence(self):
         """Owner of every segment from left to right, None for a dummy."""
@@ -232,8 +240,7 @@ class MirrorDegen(Primitive):
                     f"does not give an even number of {self.fingers}-finger placements per output")
         if self.multiplier != 1:
             _refuse("multiplier", "mirror_degen repeats fingers, not instances, so multiplier must be 1")
-        object.__setattr__(self, "res_w", _number("res_w", self.res_w))
-        object.__setattr__(self, "res_l", _number("res_l", self.res_l))
+        _snap_fields(self, ("res_w", "res_l"))
         _check_res(self.res_w, self.res_l, ("res_w", "res_l"))
         _positive_int("res_segments", self.res_segments)
         if self.res_segments % 2 and len(self.outputs) > 1:
@@ -320,16 +327,14 @@ class PseudoRes(Primitive):
         _one_of("device", self.device, ("pfet_01v8_lvt",), "the element of a pseudo-resistor")
         for name in ("pairs", "replica", "source", "buffer", "sink", "load", "common", "hold"):
             _positive_int(name, getattr(self, name))
-        for name in ("follow_w", "follow_l", "unit_w", "unit_l", "gate_w", "gate_l", "cap_w", "centre_w"):
-            object.__setattr__(self, name, _number(name, getattr(self, name)))
+        _snap_fields(self, ("follow_w", "follow_l", "unit_w", "unit_l", "gate_w", "gate_l", "cap_w", "centre_w"))
         _check_mos("pfet_01v8_lvt", self.follow_w, self.follow_l, ("follow_w", "follow_l"))
         _check_mos("pfet_01v8_lvt", self.unit_w, self.unit_l, ("unit_w", "unit_l"))
         _check_mos("nfet_01v8_lvt", self.unit_w, self.unit_l, ("unit_w", "unit_l"))
         _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
         _check_size("cap_mim_m3_1", self.cap_w, self.cap_w, ("cap_w", "cap_w"))
         _check_size("cap_mim_m3_1", self.centre_w, self.centre_w, ("centre_w", "centre_w"))
-        if self.fingers != 1 or self.multiplier != 1:
-            _refuse("multiplier", "pseudo_res repeats units, so fingers and multiplier must be 1")
+        _units_only(self, "pseudo_res")
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -353,9 +358,7 @@ class PrBias(Primitive):
         _one_of("device", self.device, ("nfet_01v8_lvt",), "the mirror unit of pr_bias")
         for name in ("ratio", "pdiode", "stack"):
             _positive_int(name, getattr(self, name))
-        for name in ("gate_w", "gate_l"):
-            object.__setattr__(self, name, _number(name, getattr(self, name)))
+        _snap_fields(self, ("gate_w", "gate_l"))
         _check_mos("pfet_01v8_lvt", self.w, self.l)
         _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
-        if self.fingers != 1 or self.multiplier != 1:
-            _refuse("multiplier", "pr_bias repeats units, so fingers and multiplier must be 1")
+        _units_only(self, "pr_bias")

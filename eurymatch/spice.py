@@ -30,6 +30,10 @@ def ring(params: Ring, name):
     return "\n".join([_title(name, params), f".subckt {name} {net}", f".ends {name}"]) + "\n"
 
 
+def _mos(device, w, l):
+    return f"{kit.model_name(device)} W={w:g} L={l:g}"
+
+
 def chain(name, first, second, count, substrate, model, length):
     """count equal segments in series from first to second."""
     nets = [first] + [f"{name}_{index}" for index in range(1, count)] + [second]
@@ -53,7 +57,7 @@ def res_array(params: ResArray, name):
 
 def mirror_degen(params: MirrorDegen, name):
     rail = params.rail
-    mos = f"{params.model} W={params.w:g} L={params.l:g}"
+    mos = _mos(params.device, params.w, params.l)
     res_model = kit.model_name("res_xhigh_po", params.res_w)
     ports = ["g", *params.outputs, "vdd", "vss"] if rail == "vdd" else ["g", *params.outputs, "vss"]
     lines = [_title(name, params), f".subckt {name} {' '.join(ports)}"]
@@ -87,10 +91,6 @@ def mirror_degen(params: MirrorDegen, name):
     lines += res_dummies(2 * params.res_dummies, rail, res_model, params.res_l)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-def _mos(device, w, l):
-    return f"{kit.model_name(device)} W={w:g} L={l:g}"
 
 
 def pseudo_res(params: PseudoRes, name):

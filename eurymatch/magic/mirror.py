@@ -15,8 +15,8 @@ def layout(params: MirrorDegen, name):
     wiring.tie(rail, ring)
 
     # transistor row above, gates up and source and drain lanes below
-    inner = tuple(params.reference_nets()[1:-1])
-    members = {"g": Member("g", "g", "sref", inner)}
+    through = tuple(params.reference_nets()[1:-1])
+    members = {"g": Member("g", "g", "sref", through)}
     members.update({net: Member("g", net, params.source(net)) for net in params.outputs})
     mos = MosRow(params.device, params.w, params.l, members, params.placements(), params.dummies, ["g"])
     lane_reach = mos.reach()[1]
