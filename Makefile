@@ -3,9 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail
-SCHEMATICS := pseudo_res pr_bias
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
+CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail \
+	pseudo_res pr_bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard eurymatch/*.py eurymatch/magic/*.py)
 

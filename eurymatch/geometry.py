@@ -10,7 +10,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "urpm": (79, 20), "capm": (89, 44),
 }
 METAL_STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 LABEL_DATATYPES = (5, 16)
@@ -151,7 +151,7 @@ class Design:
     def extract(self):
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.cell, []))
         layers = {name: self.l2n.make_polygon_layer(self.index(*numbers), name)
-                  for name, numbers in LAYERS.items()}
+                  for name, numbers in LAYERS.items() if name != "via3"}
         layers["sd"] = layers["diff"] - layers["poly"]
         self.l2n.register(layers["sd"], "sd")
 
@@ -167,7 +167,9 @@ class Design:
             self.l2n.connect(layers[name], layers["licon"])
         self.l2n.connect(layers["licon"], layers["li"])
 
-        # metal stack
+        # metal stack; a via3 on a MiM's capm reaches the top plate, not the metal3 bottom plate under it
+        layers["via3"] = self.l2n.make_polygon_layer(self.index(*LAYERS["via3"])) - layers["capm"]
+        self.l2n.register(layers["via3"], "via3")
         for lower, upper in zip(METAL_STACK, METAL_STACK[1:]):
             self.l2n.connect(layers[lower])
             self.l2n.connect(layers[lower], layers[upper])

@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 from . import kit
+from .rows import Member, Row, Section
 
 PATTERNS = ("ABBA", "interdigitated", "common_centroid_2d")
 
@@ -33,6 +34,12 @@ def _units_only(item, cell):
 def _one_of(name, value, choices, what):
     if value not in choices:
         _refuse(name, f"{value} is not {what} ({' or '.join(choices)})")
+
+
+def _split(count, most):
+    """count as near-equal parts of at most most each, larger parts first."""
+    parts = -(-count // most)
+    return [count // parts + (1 if index < count % parts else 0) for index in range(parts)]
 
 
 def is_mirrored(sequence):
@@ -321,11 +328,12 @@ class PseudoRes(Primitive):
     gate_l: float = 4.0
     cap_w: float = 10.0
     centre_w: float = 6.0
+    row_units: int = 10          # most buffer NMOS units in one row
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("pfet_01v8_lvt",), "the element of a pseudo-resistor")
-        for name in ("pairs", "replica", "source", "buffer", "sink", "load", "common", "hold"):
+        for name in ("pairs", "replica", "source", "buffer", "sink", "load", "common", "hold", "row_units"):
             _positive_int(name, getattr(self, name))
         _snap_fields(self, ("follow_w", "follow_l", "unit_w", "unit_l", "gate_w", "gate_l", "cap_w", "centre_w"))
         _check_mos("pfet_01v8_lvt", self.follow_w, self.follow_l, ("follow_w", "follow_l"))
@@ -335,6 +343,41 @@ class PseudoRes(Primitive):
         _check_size("cap_mim_m3_1", self.cap_w, self.cap_w, ("cap_w", "cap_w"))
         _check_size("cap_mim_m3_1", self.centre_w, self.centre_w, ("centre_w", "centre_w"))
         _units_only(self, "pseudo_res")
+
+    def pair_nets(self, node):
+        nets = {suffix: f"{node}{suffix}" for suffix in ("m", "g", "w", "y", "d", "x")}
+        nets["loads"] = tuple(f"{node}l{step}" for step in range(1, self.load))
+        return nets
+
+    def pair_sections(self, node, first, second):
+        """Sections of one pair from the bottom up: buffer sinks, cascodes, level-shift sink, PMOS
+        sources, the buffer's follower and diode, and the elements with their replica."""
+        net = self.pair_nets(node)
+        m, g, well, y, d, x = (net[key] for key in ("m", "g", "w", "y", "d", "x"))
+        nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
+        unit, gate = (self.unit_w, self.unit_l), (self.gate_w, self.gate_l)
+
+        buffers = [Row(nfet, *unit, {"buffer": Member("vn", x, "vss")}, (("buffer", count),), 1, ("vn",))
+                   for count in _split(self.buffer, self.row_units)]
+        cascode = Row(nfet, *gate, {"cascode": Member("vbc", well, x)}, (("cascode", self.buffer),), 1, ("vbc",))
+        common = Row(nfet, *gate, {"common": Member("vbc", g, d)}, (("common", self.common),), 1, ("vbc",))
+        sink = Row(nfet, *unit, {"sink": Member("vn", d, "vss")}, (("sink", self.sink),), 1, ("vn",))
+        source = Row(pfet, *unit, {"source": Member("vp", y, "vdd")}, (("source", self.source),), 1, ("vp",))
+        load = Row(pfet, *unit, {"load": Member("vp", g, "vdd", net["loads"])}, (("load", self.load),), 1,
+                   ("vp",))
+        buffer = Row(pfet, self.follow_w, self.follow_l, {"follow": Member(m, y, "vss"), "copy": Member(well, well, y)},
+                     (("follow", 1), ("copy", 1)), 1, (m, well))
+        elements = Row(self.device, self.w, self.l, {"e1": Member(g, m, first), "e2": Member(g, second, m)},
+                       (("e1", 1), ("e2", 1)), 1, (g,))
+        replica = Row(self.device, self.w, self.l, {"replica": Member(g, d, well)}, (("replica", self.replica),), 1,
+                      (g,))
+
+        sections = [Section("p", "vss", tuple(buffers[index:index + 2])) for index in range(0, len(buffers), 2)]
+        # the cascodes and the level-shift devices share no net, so they take separate rows
+        sections += [Section("p", "vss", (cascode, common)), Section("p", "vss", (sink,)),
+                     Section("n", "vdd", (source, load)),
+                     Section("n", y, (buffer,)), Section("n", well, (elements, replica))]
+        return sections
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -352,13 +395,37 @@ class PrBias(Primitive):
     stack: int = 3
     gate_w: float = 1.0
     gate_l: float = 4.0
+    rows: int = 5                # rows of the NMOS mirror
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("nfet_01v8_lvt",), "the mirror unit of pr_bias")
-        for name in ("ratio", "pdiode", "stack"):
+        for name in ("ratio", "pdiode", "stack", "rows"):
             _positive_int(name, getattr(self, name))
         _snap_fields(self, ("gate_w", "gate_l"))
         _check_mos("pfet_01v8_lvt", self.w, self.l)
         _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
         _units_only(self, "pr_bias")
+
+    def sections(self):
+        """Mirror rows with the PMOS diode's units inside the input diode's, the vbc stack, and
+        the PMOS diode with its copy."""
+        mirror = {"ipr": Member("ipr", "ipr", "vss"), "vp": Member("ipr", "vp", "vss")}
+        rows = []
+        for index, (inputs, outputs) in enumerate(zip(_split(self.ratio, -(-self.ratio // self.rows)),
+                                                      _split(self.pdiode, -(-self.pdiode // self.rows)))):
+            # every placement but the last must end on vss, or an isolation finger would leak into vp
+            first = 2 * ((inputs + 2) // 4) if index % 2 == 0 else 2 * (inputs // 4)
+            placements = [("ipr", first), ("vp", outputs), ("ipr", inputs - first)]
+            placements = tuple(place for place in placements if place[1])
+            if any(count % 2 for _, count in placements[:-1]):
+                raise ValueError(f"rows: {self.rows} rows split ratio {self.ratio} and pdiode {self.pdiode} "
+                                 "into odd counts")
+            rows.append(Row(self.device, self.w, self.l, mirror, placements, 1, ("ipr",)))
+        through = tuple(f"vbc{step}" for step in range(self.stack - 1, 0, -1))
+        stack = Row(self.device, self.gate_w, self.gate_l, {"vbc": Member("vbc", "vbc", "vss", through)},
+                    (("vbc", self.stack),), 1, ("vbc",))
+        pmos = Row("pfet_01v8_lvt", self.w, self.l, {"diode": Member("vp", "vdd", "vp"), "copy": Member("vp", "vbc", "vdd")},
+                   (("diode", 1), ("copy", 1)), 1, ("vp",))
+        sections = [Section("p", "vss", tuple(rows[index:index + 2])) for index in range(0, len(rows), 2)]
+        return sections + [Section("p", "vss", (stack,)), Section("n", "vdd", (pmos,))]

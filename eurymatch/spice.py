@@ -93,6 +93,18 @@ def mirror_degen(params: MirrorDegen, name):
     return "\n".join(lines) + "\n"
 
 
+def off_devices(tag, sections):
+    """Dummy and isolation fingers of every row, gates on the off rail: vss, or the well's net."""
+    found = Counter()
+    for section in sections:
+        rail = section.net
+        for row in section.rows:
+            for left, right in row.off_fingers():
+                found[(tuple(sorted((left, right))), rail, _mos(row.device, row.w, row.l))] += 1
+    return [f"X{tag}OFF{index + 1} {left} {rail} {right} {rail} {model} m={count}"
+            for index, (((left, right), rail, model), count) in enumerate(sorted(found.items()))]
+
+
 def pseudo_res(params: PseudoRes, name):
     element = _mos(params.device, params.w, params.l)
     follow = _mos("pfet_01v8_lvt", params.follow_w, params.follow_l)
@@ -123,11 +135,13 @@ def pseudo_res(params: PseudoRes, name):
             stack = [f"{node}l{step}" for step in range(1, params.load)]
             for step, (top, bottom) in enumerate(zip(["vdd"] + stack, stack + [g]), start=1):
                 lines.append(f"{tag}LOAD{step} {bottom} vp {top} vdd {psource}")
+            # the first terminal is the metal4 plate, kept on the quiet node
             lines += [
-                f"{tag}CENTREA {a} {m} {centre}",
-                f"{tag}CENTREB {b} {m} {centre}",
+                f"{tag}CENTREA {m} {a} {centre}",
+                f"{tag}CENTREB {m} {b} {centre}",
                 f"{tag}HOLD {g} {well} {hold} m={params.hold}",
             ]
+            lines += off_devices(node.upper(), params.pair_sections(node, a, b))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -147,6 +161,7 @@ def pr_bias(params: PrBias, name):
     stack = [f"vbc{step}" for step in range(1, params.stack)]
     for step, (top, bottom) in enumerate(zip(["vbc"] + stack, stack + ["vss"]), start=1):
         lines.append(f"XVBC{step} {top} vbc {bottom} vss {gate}")
+    lines += off_devices("", params.sections())
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -224,6 +224,29 @@ def test_bad_through_cannot_check(build, case):
     assert_fails(geometry.check(gds, spec(case)), "cannot check")
 
 
+# MIM PLATES
+
+def mim(capm=True):
+    """A metal3 plate under capm and a metal4 top plate on a via3, and a via3 off the capm to a metal4 strap."""
+    rects = [((70, 20), 0, 0, 2000, 2000), ((70, 44), 500, 500, 700, 700), ((71, 20), 200, 200, 1400, 1800),
+             ((70, 44), 1700, 900, 1900, 1100), ((71, 20), 1650, 850, 1950, 1150)]
+    if capm:
+        rects.append(((89, 44), 100, 100, 1500, 1900))
+    return {"rects": rects, "labels": [((70, 5), 1800, 100, "bottom"), ((71, 5), 800, 1000, "top")]}
+
+
+def test_via3_on_capm_keeps_the_plates_apart(build):
+    design = geometry.Design(build(mim(), "mim"), "mim")
+    assert design.net_name("met4", db.Point(800, 1000)) == "top"
+    assert design.net_name("met3", db.Point(50, 50)) == "bottom"
+    assert design.net_name("met4", db.Point(1800, 1000)) == "bottom"
+
+
+def test_via3_without_capm_joins_metal3_and_metal4(build):
+    design = geometry.Design(build(mim(capm=False), "mim"), "mim")
+    assert design.net_name("met4", db.Point(800, 1000)) == design.net_name("met3", db.Point(50, 50))
+
+
 # RESISTORS
 
 def test_resistor_body_does_not_conduct(build):

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from eurymatch import spice
+from eurymatch.magic import pseudo
 from eurymatch.cells import CELLS
 from eurymatch.params import PrBias, PseudoRes
 
@@ -46,15 +47,16 @@ def test_each_pair_has_the_study_devices():
     expected = devices(study, study_parameters(study))
     params = CELLS["pseudo_res"]
     lines = spice.netlist(params, "pseudo_res").splitlines()
-    pair = [line for line in lines if line.startswith("XN1")]
+    # dummies (OFF) are the layout's and have no place in the study
+    pair = [line for line in lines if line.startswith("XN1") and not line.startswith("XN1OFF")]
     assert devices(pair) == expected
-    assert len([line for line in lines if line.startswith("X")]) == 4 * len(pair)
+    assert len([line for line in lines if line.startswith("X") and "OFF" not in line.split()[0]]) == 4 * len(pair)
 
 
 def test_pr_bias_has_the_study_devices():
     study = subckt(STUDY.read_text(), "prbias")
     expected = devices(study, study_parameters(study))
-    lines = spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines()
+    lines = [line for line in spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines() if not line.startswith("XOFF")]
     assert devices(lines) == expected
 
 
@@ -102,3 +104,63 @@ def test_pseudo_res_refuses(field, fields):
 def test_pr_bias_refuses(field, fields):
     with pytest.raises(ValueError, match=rf"^{field}:"):
         PrBias(**fields)
+
+
+# LAYOUT PLAN
+
+def test_every_off_finger_is_shorted():
+    # a finger between two different nets would leak into a bias line, or join an end to its well
+    params = CELLS["pseudo_res"]
+    sections = [section for node, a, b in pseudo.pairs(params) for section in params.pair_sections(node, a, b)]
+    for section in sections + CELLS["pr_bias"].sections():
+        for row in section.rows:
+            assert all(left == right for left, right in row.off_fingers()), row.placements
+
+
+def test_plan_holds_every_device_once():
+    params = CELLS["pseudo_res"]
+    fingers = Counter()
+    for section in params.pair_sections("n1", "out", "n1"):
+        for row in section.rows:
+            for name, count in row.placements:
+                fingers[name] += count
+    assert fingers == {"buffer": 40, "cascode": 40, "common": 8, "sink": 4, "source": 8, "load": 5,
+                       "follow": 1, "copy": 1, "e1": 1, "e2": 1, "replica": 20}
+
+
+def test_off_devices_follow_the_plan():
+    lines = spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines()
+    off = [line for line in lines if line.startswith("XOFF")]
+    counted = sum(int(line.rsplit("m=", 1)[1]) for line in off)
+    rows = [row for section in CELLS["pr_bias"].sections() for row in section.rows]
+    assert counted == sum(len(row.off_fingers()) for row in rows) == 2 * len(rows)
+
+
+def test_bias_rows_alternate_their_diode_halves():
+    rows = [row.placements for row in CELLS["pr_bias"].sections()[0].rows]
+    assert rows == [(("ipr", 4), ("vp", 2), ("ipr", 2)), (("ipr", 2), ("vp", 2), ("ipr", 4))]
+
+
+def test_bias_refuses_odd_split():
+    with pytest.raises(ValueError, match=r"^rows:"):
+        PrBias(rows=4).sections()
+
+
+def test_columns_are_mirrored_with_sides_alternating():
+    order = [node for node, _, _ in pseudo.column_order(CELLS["pseudo_res"])]
+    assert order == ["n1", "p1", "p2", "n2"]
+    order = [node for node, _, _ in pseudo.column_order(PseudoRes(w=1, l=10, pairs=4))]
+    assert order == ["n1", "p1", "n2", "p2", "p3", "n3", "p4", "n4"]
+
+
+def test_odd_pairs_refused_by_the_layout():
+    with pytest.raises(ValueError, match=r"^pairs:"):
+        pseudo.column_order(PseudoRes(w=1, l=10, pairs=3))
+
+
+def test_group_members_are_the_series_chains():
+    groups = pseudo.groups(CELLS["pseudo_res"], "pseudo_res")
+    members = groups["groups"][0]["members"]
+    assert members[0] == {"name": "inverting", "source": "out", "through": ["n1m", "n1", "n2m"], "drain": "inn"}
+    assert members[1] == {"name": "non_inverting", "source": "ref", "through": ["p1m", "p1", "p2m"], "drain": "inp"}
+    assert [ring["net"] for ring in groups["rings"]] == ["n1w", "n2w", "p1w", "p2w", "vss"]

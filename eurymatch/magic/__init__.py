@@ -1,9 +1,10 @@
-from ..params import MirrorDegen, PairSplit, ResArray, Ring
-from . import mirror, pair, resistor, ring
+from ..params import MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from . import mirror, pair, pseudo, resistor, ring
 from .pair import MEMBERS as PAIR_MEMBERS
 from .pair import placement_rows
 
-WRITERS = {PairSplit: pair.layout, Ring: ring.layout, ResArray: resistor.layout, MirrorDegen: mirror.layout}
+WRITERS = {PairSplit: pair.layout, Ring: ring.layout, ResArray: resistor.layout, MirrorDegen: mirror.layout,
+           PseudoRes: pseudo.layout, PrBias: pseudo.bias_layout}
 
 
 def layout(params, name):

@@ -41,8 +41,18 @@ class Box:
 @dataclass
 class Script:
     lines: list = field(default_factory=list)
+    offset_x: float = 0.0
+    mirror: bool = False         # x is negated before the offset is added
+
+    def shifted(self, offset_x, mirror=False):
+        """A view of this script that draws a block moved right by offset_x, mirrored if asked."""
+        return Script(self.lines, self.offset_x + offset_x, mirror != self.mirror)
+
+    def x(self, value):
+        return self.offset_x + (-value if self.mirror else value)
 
     def box(self, left, bottom, right, top):
+        left, right = sorted((self.x(left), self.x(right)))
         values = [kit.to_internal(kit.snap(value)) for value in (left, bottom + STAGE, right, top + STAGE)]
         self.lines.append("box values {} {} {} {}".format(*values))
 
@@ -61,15 +71,23 @@ class Script:
     def start(self, name):
         self.lines += ["drc off", "snap internal", f"cellname rename (UNNAMED) {name}", f"load {name}"]
 
-    def place(self, call, reach, up):
-        """Draw one kit generator device at the origin and move it up by `up`."""
-        self.lines += call
-        self.lines += [
-            "box values -{0} -{0} {0} {0}".format(kit.to_internal(kit.snap(reach))),
-            "select area",
-            f"move n {kit.to_internal(kit.snap(up + STAGE))}",
-            "select clear",
-        ]
+    def place(self, call, reach, up, right=0.0):
+        """Draw one kit generator device at the origin and move it to (right, up).
+
+        A mirrored view flips the device about the centre of its bounding box, which is x = 0
+        for the MOS generator and for the metal3 plate of the MiM generator.
+        """
+        # the MiM generator fixes the cell's bounding box to its unit, which Magic would write as a boundary
+        self.lines += [*call, 'property FIXED_BBOX ""']
+        self.lines += ["box values -{0} -{0} {0} {0}".format(kit.to_internal(kit.snap(reach))), "select area"]
+        if self.mirror:
+            self.lines.append("sideways")
+        # across first, below the stage, so that the selection never passes over earlier paint
+        across = kit.to_internal(kit.snap(self.x(right)))
+        if across:
+            self.lines.append(f"move {'e' if across > 0 else 'w'} {abs(across)}")
+        self.lines.append(f"move n {kit.to_internal(kit.snap(up + STAGE))}")
+        self.lines.append("select clear")
 
     def text(self):
         return "\n".join(self.lines) + "\n"

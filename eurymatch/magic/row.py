@@ -1,6 +1,5 @@
-from dataclasses import dataclass
-
 from .. import kit
+from ..rows import Member, Row
 from .draw import (PAD_HALF_X, RISER, RISER_PITCH, RISER_SPACE, RING_WIDTH, TRACK, Box, generator,
                    label_area, via1, via2)
 
@@ -34,14 +33,6 @@ OVER_STEP_MIN = 0.9      # tracks go over the diffusion only when each gets this
 EXTENSION_HALF = 0.15    # metal1 from a head or stripe out to a side lane
 
 
-@dataclass(frozen=True)
-class Member:
-    gate: str
-    drain: str
-    source: str
-    through: tuple = ()          # inner nets of a series stack, from the source side
-
-
 class Wiring:
     """Metal2 tracks of every row, joined per net by metal3 risers or tied to a ring."""
 
@@ -49,7 +40,9 @@ class Wiring:
         self.script = script
         self.tracks = {}         # net to a list of (y, left end)
         self.rings = {}          # net to the name of the ring it is tied to
+        self.reaches = {}        # net to extra heights its riser must reach
         self.areas = {}
+        self.riser_x = {}
 
     def add(self, net, y, left):
         self.tracks.setdefault(net, []).append((y, left))
@@ -57,16 +50,28 @@ class Wiring:
     def tie(self, net, ring):
         self.rings[net] = ring
 
+    def reach(self, net, y):
+        self.reaches.setdefault(net, []).append(y)
+
+    def risers(self):
+        return [net for net in self.tracks if net not in self.rings]
+
+    def extent(self, content):
+        """The content box grown by the risers that draw() will add."""
+        right = content.right + RISER_SPACE + (len(self.risers()) - 1) * RISER_PITCH + RISER / 2 + 0.1
+        return content.union(Box(content.left, content.bottom, right, content.top))
+
     def draw(self, content):
         """Risers right of content, one per net that no ring takes. Returns the grown content box."""
         script = self.script
-        risers = [net for net in self.tracks if net not in self.rings]
+        risers = self.risers()
         first = content.right + RISER_SPACE
-        right = first + (len(risers) - 1) * RISER_PITCH + RISER / 2 + 0.1
+        right = self.extent(content).right
         for index, net in enumerate(risers):
             x = kit.snap(first + index * RISER_PITCH)
+            self.riser_x[net] = x
             ys = [y for y, _ in self.tracks[net]]
-            low, high = min(ys) - 0.25, max(ys) + 0.25
+            low, high = min(ys + self.reaches.get(net, [])) - 0.25, max(ys + self.reaches.get(net, [])) + 0.25
             script.paint("m3", x - RISER / 2, low, x + RISER / 2, high)
             for y in ys:
                 via2(script, x, y)
@@ -74,7 +79,7 @@ class Wiring:
         for tracks in self.tracks.values():
             for y, left in tracks:
                 script.paint("m2", left, y - TRACK / 2, right, y + TRACK / 2)
-        return content.union(Box(content.left, content.bottom, right, content.top))
+        return self.extent(content)
 
     def draw_ties(self, inner_of):
         """Carry each ring net's tracks left onto the metal1 band of its ring."""
@@ -110,12 +115,9 @@ def off_gate_straps(script, off_gates, inner):
 # MOS ROW
 
 class MosRow:
-    """One diffusion of kit generator fingers, placed as a sequence with end dummies.
+    """One diffusion of kit generator fingers in the order of rows.Row.sequence, with its tracks.
 
-    placements holds (member name, fingers). A placement starts on its source stripe and
-    alternates drain and source, or for a series member runs through its inner nets to the
-    drain. Where two neighbouring placements would share a stripe on different nets, one
-    isolation finger with its gate on the off rail separates them.
+    Dummy and isolation gates are left for the caller to strap to the off rail.
     """
 
     def __init__(self, device, w, l, members, placements, dummies, gate_nets, gates_up=True):
@@ -125,29 +127,8 @@ class MosRow:
         self.gates_up = gates_up
         self.pitch = l + SD_EXTRA
 
-        # fingers and stripes
-        fingers, stripes, places = [], [], []
-        for place, (name, count) in enumerate(placements):
-            member = members[name]
-            if not stripes:
-                stripes.append(member.source)
-            elif stripes[-1] != member.source:
-                fingers.append("isolation")
-                places.append(None)
-                stripes.append(member.source)
-            if member.through:
-                ends = [*member.through, member.drain]
-                if count != len(ends):
-                    raise ValueError(f"series member {name} needs {len(ends)} fingers, not {count}")
-            else:
-                ends = [member.drain if offset % 2 == 0 else member.source for offset in range(count)]
-            for net in ends:
-                fingers.append(name)
-                places.append(place)
-                stripes.append(net)
-        self.fingers = ["dummy"] * dummies + fingers + ["dummy"] * dummies
-        self.places = [None] * dummies + places + [None] * dummies
-        self.stripes = [stripes[0]] * dummies + stripes + [stripes[-1]] * dummies
+        plan = Row(device, w, l, members, tuple(placements), dummies, tuple(gate_nets))
+        self.fingers, self.places, self.stripes = plan.sequence()
         self.count = len(self.fingers)
 
     def finger_x(self, index):

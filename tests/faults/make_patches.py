@@ -19,7 +19,7 @@ def make(out, header, edits):
     (ROOT / out).write_text(text)
 
 
-P = "eurymatch/magic/pair.py"; D = "eurymatch/magic/draw.py"; R = "eurymatch/magic/row.py"; M = "eurymatch/magic/mirror.py"; PA = "eurymatch/params.py"
+P = "eurymatch/magic/pair.py"; RW = "eurymatch/rows.py"; D = "eurymatch/magic/draw.py"; R = "eurymatch/magic/row.py"; M = "eurymatch/magic/mirror.py"; PA = "eurymatch/params.py"
 make("tests/faults/aabb_pattern.patch", """Deliberate test bug: the one-row placement of pair_split_abba becomes AABB (both places of
 each half side by side), so no half is centred on the row. The geometry check must catch it.""",
      [(P, "    return [first + list(reversed(first))]", "    return [sorted(first + first)]")])
@@ -30,14 +30,14 @@ make("tests/faults/broken_ring.patch", """Deliberate test bug: the top side of e
 tap and metal1 loops are open. The geometry check must catch it.""",
      [(D, "        Box(outer.left, inner.top, outer.right, outer.top),", "        Box(outer.left, inner.top, inner.right - 1.0, outer.top),"),
       (D, '        ("h", centre.top, centre.left, centre.right),', '        ("h", centre.top, centre.left, centre.right - 1.5),')])
-make("tests/faults/missing_end_dummy.patch", """Deliberate test bug: the row generator leaves out the dummy finger at the right end of every
+make("tests/faults/missing_end_dummy.patch", """Deliberate test bug: the row plan leaves out the dummy finger at the right end of every
 matched transistor row. The geometry check must catch it.""",
-     [(R, '''        self.fingers = ["dummy"] * dummies + fingers + ["dummy"] * dummies
-        self.places = [None] * dummies + places + [None] * dummies
-        self.stripes = [stripes[0]] * dummies + stripes + [stripes[-1]] * dummies''',
-          '''        self.fingers = ["dummy"] * dummies + fingers
-        self.places = [None] * dummies + places
-        self.stripes = [stripes[0]] * dummies + stripes''')])
+     [(RW, '''        return (["dummy"] * dummies + fingers + ["dummy"] * dummies,
+                [None] * dummies + places + [None] * dummies,
+                [stripes[0]] * dummies + stripes + [stripes[-1]] * dummies)''',
+          '''        return (["dummy"] * dummies + fingers,
+                [None] * dummies + places,
+                [stripes[0]] * dummies + stripes)''')])
 make("tests/faults/mirror_missing_end_dummy.patch", """Deliberate test bug: the transistor row of the degenerated mirror loses the dummy fingers at its
 right end in the NMOS cells, and every other row keeps its dummies. The geometry check must catch it.""",
      [(M, '''    lane_reach = mos.reach()[1]''', '''    if rail == "vss":

@@ -1,0 +1,144 @@
+from dataclasses import dataclass
+
+from .. import kit
+from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, TRACK, WELL_OVER_TAP, Box, draw_ring, generator, via1, via2
+from .row import DIFF_SHIFT, LANE_PITCH, MosRow, off_gate_straps
+
+ROW_GAP = 1.0            # lanes of the upper row to the lanes of the lower row
+SECTION_GAP = 1.5        # outer edge of one section, well included, to the next
+
+# MIM GENERATOR GEOMETRY
+# Offsets of the kit's cap_mim_m3_1 generator from the centre of a square unit of half side h,
+# read off its output for guard 0.
+PLATE_OVER = 0.93        # metal3 bottom plate reaches h plus this on the left and right
+PLATE_OVER_Y = 0.2       # and h plus this at the top and bottom
+TOP_INSIDE_Y = 0.195     # metal4 top plate stops this far inside h at the bottom
+BOTTOM_STUB_X = 0.67     # bottom-plate stub, h plus this right of the centre, under the generator's strap
+TOP_STUB_X = 0.3         # top-plate stub, h minus this left of the centre
+
+# MIM WIRING
+STUB = 0.4               # metal3 stub width
+TOP_STUB = 0.5           # metal4 stub width
+VIA3 = 0.32
+PAD_HALF = 0.2           # metal3 pad under the top-plate via3
+PAD_SPACE = 1.4          # pad to the bottom plate (capm.2b, capm.11)
+PAD_TO_TRACK = 0.6       # pad to the highest track
+CAP_GAP = 1.5            # bottom plate to bottom plate
+
+
+@dataclass(frozen=True)
+class Cap:
+    side: float
+    top: str                     # net on the metal4 plate
+    bottom: str                  # net on the metal3 plate
+
+
+def via3(script, x, y):
+    half = VIA3 / 2
+    script.paint("via3", x - half, y - half, x + half, y + half)
+
+
+def row_heights(row):
+    """(gate side, diffusion, lane side) of a MosRow."""
+    gate, lanes = row.reach()
+    return gate, row.w, lanes
+
+
+def draw_section(script, wiring, section, bottom):
+    """One section with its lowest edge, well included, at y = bottom. Returns its outer box."""
+    rows = [MosRow(plan.device, plan.w, plan.l, plan.members, plan.placements, plan.dummies, plan.gate_nets,
+                   gates_up=index == 0) for index, plan in enumerate(section.rows)]
+    if not 1 <= len(rows) <= 2:
+        raise ValueError(f"a section holds one or two rows, not {len(rows)}")
+    edge = MARGIN + RING_WIDTH + (WELL_OVER_TAP if section.tap == "n" else 0.0)
+    lowest = bottom + edge
+
+    # the upper row has its gates up and the lower row its gates down, lanes facing each other
+    upper = row_heights(rows[0])
+    if len(rows) == 1:
+        origins = [lowest + upper[2] + upper[1] / 2 + DIFF_SHIFT]
+    else:
+        lower = row_heights(rows[1])
+        middle = lowest + lower[0] + lower[1] + lower[2] + ROW_GAP / 2
+        origins = [middle + ROW_GAP / 2 + upper[2] + upper[1] / 2 + DIFF_SHIFT,
+                   middle - ROW_GAP / 2 - lower[2] - lower[1] / 2 - DIFF_SHIFT]
+
+    content, off_gates = None, []
+    for row, origin in zip(rows, origins):
+        box, gates = row.draw(script, wiring, origin)
+        content = box.union(content)
+        off_gates += gates
+
+    # ring, its well, and a track along the bottom band to the net's riser
+    inner = content.grow(MARGIN)
+    outer = draw_ring(script, section.tap, inner)
+    off_gate_straps(script, off_gates, inner)
+    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
+    via1(script, band_x, band_y)
+    wiring.add(section.net, band_y, band_x - PAD_HALF_X)
+    if section.tap == "n":
+        well = outer.grow(WELL_OVER_TAP)
+        script.paint("nwell", well.left, well.bottom, well.right, well.top)
+        return well
+    return outer
+
+
+def draw_caps(script, wiring, caps, bottom):
+    """MiM units in one line centred on x = 0, each plate taken down to a track of its net.
+
+    The tracks lie below the units, lowest first in the order the nets first appear. Returns the box.
+    """
+    nets = []
+    for cap in caps:
+        for net in (cap.bottom, cap.top):
+            if net not in nets:
+                nets.append(net)
+    track_y = {net: kit.snap(bottom + TRACK / 2 + index * LANE_PITCH) for index, net in enumerate(nets)}
+    pad_y = kit.snap(bottom + TRACK + (len(nets) - 1) * LANE_PITCH + PAD_TO_TRACK + PAD_HALF)
+    plate_bottom = pad_y + PAD_HALF + PAD_SPACE
+
+    widths = [cap.side + 2 * PLATE_OVER for cap in caps]
+    x = -(sum(widths) + CAP_GAP * (len(caps) - 1)) / 2
+    lefts = {}
+    top = bottom
+    for cap, width in zip(caps, widths):
+        half = cap.side / 2
+        centre_x = kit.snap(x + width / 2)
+        centre_y = kit.snap(plate_bottom + PLATE_OVER_Y + half)
+        x += width + CAP_GAP
+        settings = {"w": cap.side, "l": cap.side, "nx": 1, "ny": 1, "guard": 0}
+        script.place(generator("cap_mim_m3_1", settings), cap.side + 5, centre_y, centre_x)
+
+        # bottom plate: metal3 straight down
+        stub_x = centre_x + half + BOTTOM_STUB_X
+        script.paint("m3", stub_x - STUB / 2, track_y[cap.bottom] - TRACK / 2, stub_x + STUB / 2,
+                     centre_y - half)
+        via2(script, stub_x, track_y[cap.bottom])
+        lefts[cap.bottom] = min(lefts.get(cap.bottom, stub_x), stub_x)
+
+        # top plate: metal4 down past the bottom plate, via3 to a metal3 pad, metal3 down
+        stub_x = centre_x - half + TOP_STUB_X
+        script.paint("m4", stub_x - TOP_STUB / 2, pad_y - PAD_HALF, stub_x + TOP_STUB / 2,
+                     centre_y - half + TOP_INSIDE_Y + 0.5)
+        via3(script, stub_x, pad_y)
+        script.paint("m3", stub_x - STUB / 2, track_y[cap.top] - TRACK / 2, stub_x + STUB / 2, pad_y + PAD_HALF)
+        via2(script, stub_x, track_y[cap.top])
+        lefts[cap.top] = min(lefts.get(cap.top, stub_x), stub_x)
+        top = max(top, centre_y + half + PLATE_OVER_Y)
+
+    for net in nets:
+        wiring.add(net, track_y[net], lefts[net] - PAD_HALF_X)
+    half_width = (sum(widths) + CAP_GAP * (len(caps) - 1)) / 2
+    return Box(-half_width, bottom, half_width, top)
+
+
+def draw_column(script, wiring, sections, caps=(), bottom=0.0):
+    """Sections stacked upwards from y = bottom, then the MiM units. Returns the content box."""
+    content = None
+    for section in sections:
+        box = draw_section(script, wiring, section, bottom)
+        content = box.union(content)
+        bottom = box.top + SECTION_GAP
+    if caps:
+        content = draw_caps(script, wiring, caps, bottom).union(content)
+    return content

@@ -32,8 +32,8 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | res_array_wide | the same primitive at the second width, two matched resistors at w 2.85 um, each two 20 um segments in series, ABBA order, one dummy per end | rw1a rw1b rw2a rw2b vss |
 | mirror_degen | NMOS sinks M3a, M3b, M4a and M4b with their degeneration, and the diode-connected reference | g d3a d3b d4a d4b vss |
 | mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
-| pseudo_res | both feedback pseudo-resistors, each two back-to-back pfet_01v8_lvt pairs (W 1 um, L 10 um) with a buffered well, a replica level shift of 20 element units and centring MiM capacitors (study/pseudo_res). Schematic only, not laid out | out inn ref inp vn vp vbc vdd vss |
-| pr_bias | turns ipr (which enters as vn, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Schematic only, not laid out, and without its start-up timer | ipr vp vbc vdd vss |
+| pseudo_res | both feedback pseudo-resistors, each two back-to-back pfet_01v8_lvt pairs (W 1 um, L 10 um) with a buffered well, a replica level shift of 20 element units, a 1 pF hold capacitor and centring MiM capacitors (study/pseudo_res). One column per pair, in the order n1 p1 p2 n2, the right half the mirror image of the left | out inn ref inp vn vp vbc vdd vss |
+| pr_bias | turns ipr (30 NMOS units of W 1 um, L 20 um, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Without its start-up timer | ipr vp vbc vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
 
@@ -55,7 +55,9 @@ A mirror keeps one diffusion per row. Where two neighbouring places would share 
 
 The two-unit references read low against an exact ratio, by 0.8 % in the sinks and 4.2 % in the tail (doc/primitives.rst), so the bias cell sets its reference currents for the currents it needs. The two references together draw 0.055 uA of the plan's 0.2 uA bias row.
 
-The pseudo-resistor cells are schematics in the library and sign-off cells with their own rows (conductance at rest and odd symmetry, benches/pseudo_res.sp), which signoff measures on the schematic until they are laid out. The Makefile lists them under SCHEMATICS, which make netlists builds and make layouts leaves out. The circuit and its study, with the cases it still fails, are in study/pseudo_res.
+The pseudo-resistors are drawn one column per pair. A column stacks, from the bottom, four rows of the buffer sink (10 units each), the cascodes, the common-gate devices and the level-shift sink, then in an n-well on vdd the PMOS sources and the five-unit load stack, then the buffer's follower and diode in their own well on y, and the two elements with their 20-unit replica in the elements' well. Each of these sections has its own tap ring, and every dummy is shorted to the stripe beside it, so no dummy joins two nets. The hold and centring MiM units sit above the rows, with the bottom plate (the one with the larger parasitic to the substrate) on the well or on an end of the pair, and the top plate on the gate or on the common source m. The columns run n1 p1 p2 n2, and p2 and n2 are the mirror images of p1 and n1, so the two pseudo-resistors share a centroid on the centre line. The lines vn, vp, vbc, vdd and vss and the middle nodes n1 and p1 run along the bottom on metal4. pr_bias is one column of the same kind, with the PMOS diode's units between the halves of the input diode in every mirror row.
+
+The conductance row is met on the extracted netlist at the three corners. The odd-symmetry row is not (signoff/pending), because the drain junctions of the pseudo-resistor ends rectify at ss, 85 C (design review PRR-5). The circuit and its study, with the cases it still fails, are in study/pseudo_res.
 
 ## Layout flow
 
@@ -66,7 +68,7 @@ The pseudo-resistor cells are schematics in the library and sign-off cells with 
 | matched groups | eurymatch.magic | build/gds/CELL.json |
 | layout | Magic in batch | build/mag/CELL.mag, build/gds/CELL.gds |
 
-eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring) on a shared core in row.py. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
+eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring, pseudo) on a shared core in row.py. eurymatch/rows.py holds the placement of a transistor row (its fingers, dummies and isolation fingers), which the layout and the schematic writer both read. block.py stacks rows into sections, each inside its own tap ring, and places MiM units with their plates taken down to metal2 tracks. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
 
 The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets.
 
@@ -79,7 +81,7 @@ Every cell is one parameter object in eurymatch/cells.py. To change a size or a 
     make test
     signoff run signoff/preamp.toml
 
-A parameter that the primitive cannot draw (a res_xhigh_po width the generator does not have, an unmirrored pattern, a ratio that does not split evenly about the reference) raises ValueError naming the field, and nothing is written. A new cell takes an entry in eurymatch/cells.py, its name in CELLS (or SCHEMATICS) in the Makefile, and a [[cell]] entry with its ports in signoff/preamp.toml. When a writer changes, the fault patches are written again from the new sources (next section).
+A parameter that the primitive cannot draw (a res_xhigh_po width the generator does not have, an unmirrored pattern, a ratio that does not split evenly about the reference) raises ValueError naming the field, and nothing is written. A new cell takes an entry in eurymatch/cells.py, its name in CELLS in the Makefile, and a [[cell]] entry with its ports in signoff/preamp.toml. When a writer changes, the fault patches are written again from the new sources (next section).
 
 ## Fault patches
 
