@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail \
-	pseudo_res pr_bias
+	pseudo_res pr_bias mirror_cascode mirror_cascode_half cascode_stack cascode_stack_half
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard eurymatch/*.py eurymatch/magic/*.py)
@@ -42,6 +42,18 @@ build/gds/%.gds: build/tcl/%.tcl
 
 check: $(GDS)
 	$(PY) -m eurymatch.geometry $(foreach cell,$(CELLS),build/gds/$(cell).gds build/gds/$(cell).json)
+
+.PHONY: hdl21
+
+# Hdl21 view in a venv of its own
+$(VENV)-hdl21/.done: requirements-hdl21.txt
+	rm -rf $(VENV)-hdl21
+	$(PYTHON) -m venv $(VENV)-hdl21
+	$(VENV)-hdl21/bin/python -m pip install --quiet --disable-pip-version-check -r requirements-hdl21.txt
+	touch $@
+
+hdl21: $(VENV)-hdl21/.done
+	$(VENV)-hdl21/bin/python -m eurymatch.hdl21_view build/hdl21 $(CELLS)
 
 test: setup
 	$(PY) -m pytest -q tests

@@ -43,6 +43,29 @@ The bench holds 0.1 V across each resistor. Each member reads 210.71 kOhm at tt,
 
 The corner values follow the sheet resistance alone (2300 and 1700 ohm per square), because the combined library gives this resistor no temperature coefficient. study/res_tc shows that, and tests/test_kit_models.py fails if the kit changes it.
 
+Cascode load (mirror_cascode)
+-----------------------------
+
+The bench draws 150 nA (one folded branch) out of in and 25 nA out of vcp into M13, and holds out at mid-rail, then 50 mV either side of it for the output resistance, then 0.3 V below vdd. The swing row runs every corner at 1.1 V.
+
+==================================  ===========  ==========  ==========
+figure                              tt           ss_1v1_85c  ff_1v3_0c
+==================================  ===========  ==========  ==========
+output current at mid-rail          0.1502 uA    0.1502 uA   0.1503 uA
+output resistance                   1270 MOhm    1328 MOhm   1183 MOhm
+current at vdd - 0.3 V, at 1.1 V    -0.37 %      -0.44 %     -0.37 %
+M7's source-drain voltage           217 mV       245 mV      203 mV
+==================================  ===========  ==========  ==========
+
+The row asks for 20 MOhm. A first-stage gain of 86 at the input pair's 15.2 uS needs 5.7 MOhm at the node, so each side at least 11 MOhm.
+
+Cascodes (cascode_stack)
+------------------------
+
+The first bench draws 75 nA (half a folded branch) out of each source, with the gate at 0.55 V and every drain at 0.38 V, the lowest folded-cascode node of the plan. Each drain current is within 0.03 % of its source current at every corner (the largest at ss_1v1_85c, where the drain junction leaks), against the 5 % limit. The source settles at 193 mV, 225 mV and 187 mV at tt, ss_1v1_85c and ff_1v3_0c for that gate voltage. The OTA's bias must set the gate for the 0.23 V to 0.26 V the sinks need.
+
+The second bench holds every source at 0.25 V and every drain at 0.38 V. Over 40 seeds at tt the sigma of (I5a + I5b - I6a - I6b) over the sum is 1.93 %, against a limit of 3 %. In the OTA a cascode's mismatch moves its branch current only through the sink's output resistance, so this figure guards the layout more than the offset.
+
 Hand calculations
 -----------------
 
@@ -53,6 +76,10 @@ These are meant to catch a factor of 2 or a wrong sense, not to reproduce the la
 - Resistor sigma. The kit's coefficient of 4.64 % um over the body area (0.69 um x 66.8 um) gives 0.68 %, against 0.69 % to 0.84 % simulated.
 - Sink and tail sigma. sigma(I)/I = sqrt((gm/I sigma_Vt)^2 / (1 + gm R)^2 + (gm R / (1 + gm R))^2 sigma_R^2), taken once for the output and once for the reference, with 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, gm/I of 25.5 per volt (sinks) and 18.1 per volt (tail) from study/mirror_degen, and 0.1 V and 0.05 V of degeneration. That gives 0.80 % per sink (0.55 % of it from the reference devices, which move all four sinks together) and 1.22 % for the tail, against 0.77 % to 1.01 % and 1.05 % simulated.
 - Compliance. study/mirror_degen simulated the sinks at their present size as plain schematic decks and read -1.92 %, -1.71 % and -2.20 % at the three corners, against -1.93 %, -1.73 % and -2.21 % here. That is a second simulation of the same figure on another netlist. The tail was changed after that study and has no second simulation.
+
+- Output resistance of the cascode load. (gm10 + gmb10 + gds10 + gds8) / (gds10 gds8) with the operating point at tt (gm10 2.83 uS, gmb10 0.68 uS, gds10 69.6 nS, gds8 40.7 nS) gives 1278 MOhm, against 1271 MOhm simulated on the schematic and 1270 MOhm on the extracted netlist (study/mirror_cascode/hand.cir).
+- Headroom of the cascode load. In weak inversion the cascode M10 can run almost to zero Vsd before the current moves, so the output reaches vdd less M8's Vsd. At ss, 1.1 V, 85 C M8 holds 249 mV, and the current has fallen 1 % with the output 248 mV below vdd. The full Vdsat sum, M8's Vsd plus 4 kT/q for M10, is 373 mV and marks where both devices are saturated (study/mirror_cascode/headroom.cir).
+- Cascode sigma. 5.456 mV um over the 16 um2 of each cascode gives 1.36 mV, and at gm/I of 1/(n kT/q) with n = 1.3 each current varies by 4.1 %, and the sum of four by 2.0 %. The simulation gives 4.1 % for one device and 1.93 % for the sum.
 
 Branch starvation
 -----------------

@@ -1,4 +1,4 @@
-from .params import MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 
 CELLS = {
     "pair_split": PairSplit(w=10, l=2, fingers=8, pattern="common_centroid_2d", dummies=3),
@@ -15,4 +15,10 @@ CELLS = {
                                      res_segments=1),
     "pseudo_res": PseudoRes(w=1, l=10, pairs=2, replica=20),
     "pr_bias": PrBias(w=1, l=20, ratio=30, pdiode=10, stack=3),
+    "mirror_cascode": MirrorCascode(w=2, l=4, fingers=2, cascode_w=2, cascode_l=1, cascode_fingers=2,
+                                    bias_w=0.42, bias_l=12),
+    "mirror_cascode_half": MirrorCascode(w=2, l=4, fingers=1, cascode_w=2, cascode_l=1, cascode_fingers=1,
+                                         bias_w=0.42, bias_l=12),
+    "cascode_stack": CascodeStack(w=4, l=1, fingers=2),
+    "cascode_stack_half": CascodeStack(w=4, l=1, fingers=1),
 }

@@ -300,6 +300,87 @@ class MirrorDegen(Primitive):
 
 
 @dataclass(frozen=True, kw_only=True)
+class MirrorCascode(Primitive):
+    """High-swing PMOS cascode mirror load: sources M7 and M8, cascodes M9 and M10, and M13.
+
+    M9's drain (in) is the mirror's input and drives the gates of M7 and M8, M10's drain is out,
+    and M13 is the diode that turns the bias current drawn from vcp into the cascode gate. w, l
+    and fingers size one placement of M7 or M8, cascode_w, cascode_l and cascode_fingers one of
+    M9 or M10, each member placed in the pattern's order twice.
+    """
+
+    device: str = "pfet_01v8_lvt"
+    fingers: int = 2
+    pattern: str = "ABBA"
+    dummies: int = 1
+    cascode_w: float = 2.0
+    cascode_l: float = 1.0
+    cascode_fingers: int = 2
+    bias_w: float = 0.42
+    bias_l: float = 12.0
+
+    def __post_init__(self):
+        super().__post_init__()
+        _one_of("device", self.device, ("pfet_01v8_lvt",), "the load of the folded branches")
+        _one_of("pattern", self.pattern, ("ABBA",), "the load's placement")
+        _positive_int("cascode_fingers", self.cascode_fingers)
+        _snap_fields(self, ("cascode_w", "cascode_l", "bias_w", "bias_l"))
+        _check_mos(self.device, self.cascode_w, self.cascode_l, ("cascode_w", "cascode_l"))
+        _check_mos(self.device, self.bias_w, self.bias_l, ("bias_w", "bias_l"))
+        if self.multiplier != 1:
+            _refuse("multiplier", "mirror_cascode repeats fingers, not instances, so multiplier must be 1")
+
+    def rows(self):
+        sources = Row(self.device, self.w, self.l, {"M7": Member("in", "s7", "vdd"), "M8": Member("in", "s8", "vdd")},
+                      tuple((name, self.fingers) for name in mirrored_sequence(("M7", "M8"), 2, "ABBA")),
+                      self.dummies, ("in",))
+        cascodes = Row(self.device, self.cascode_w, self.cascode_l,
+                       {"M9": Member("vcp", "in", "s7"), "M10": Member("vcp", "out", "s8")},
+                       tuple((name, self.cascode_fingers) for name in mirrored_sequence(("M9", "M10"), 2, "ABBA")),
+                       self.dummies, ("vcp",))
+        bias = Row(self.device, self.bias_w, self.bias_l, {"M13": Member("vcp", "vcp", "vdd")}, (("M13", 1),),
+                   self.dummies, ("vcp",))
+        return sources, cascodes, bias
+
+    def sections(self):
+        sources, cascodes, bias = self.rows()
+        return [Section("n", "vdd", (bias,)), Section("n", "vdd", (cascodes, sources))]
+
+
+@dataclass(frozen=True, kw_only=True)
+class CascodeStack(Primitive):
+    """NMOS cascodes M5a, M5b, M6a and M6b on one shared gate vcn, in one mirrored row.
+
+    Each member's source is its sink's drain (s5a and so on) and its drain its own net (d5a and
+    so on). fingers is per placement, and each member has two placements.
+    """
+
+    device: str = "nfet_01v8_lvt"
+    fingers: int = 2
+    pattern: str = "ABBA"
+    dummies: int = 1
+    names: tuple = ("5a", "5b", "6a", "6b")
+
+    def __post_init__(self):
+        super().__post_init__()
+        _one_of("device", self.device, ("nfet_01v8_lvt",), "a cascode of the folded branches")
+        _one_of("pattern", self.pattern, ("ABBA", "interdigitated"), "a one-row placement")
+        if self.multiplier != 1:
+            _refuse("multiplier", "cascode_stack repeats fingers, not instances, so multiplier must be 1")
+
+    def members(self):
+        return {f"M{name}": Member("vcn", f"d{name}", f"s{name}") for name in self.names}
+
+    def rows(self):
+        order = mirrored_sequence(tuple(self.members()), 2, self.pattern)
+        return (Row(self.device, self.w, self.l, self.members(), tuple((name, self.fingers) for name in order),
+                    self.dummies, ("vcn",)),)
+
+    def sections(self):
+        return [Section("p", "vss", self.rows())]
+
+
+@dataclass(frozen=True, kw_only=True)
 class PseudoRes(Primitive):
     """Both feedback pseudo-resistors: back-to-back pfet pairs with buffered wells and replica level shifts.
 

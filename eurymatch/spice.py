@@ -1,7 +1,7 @@
 from collections import Counter
 
 from . import kit
-from .params import MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 
 
 def _title(name, params):
@@ -166,8 +166,42 @@ def pr_bias(params: PrBias, name):
     return "\n".join(lines) + "\n"
 
 
+def row_devices(sections, body):
+    """One line per member of every row, with the fingers of its placements summed."""
+    lines = []
+    for section in sections:
+        for row in section.rows:
+            fingers = Counter()
+            for name, count in row.placements:
+                fingers[name] += count
+            for name, count in fingers.items():
+                member = row.members[name]
+                if member.through:
+                    raise ValueError(f"{name}: a series member has no single device line")
+                lines.append(f"X{name} {member.drain} {member.gate} {member.source} {body} "
+                             f"{_mos(row.device, row.w, row.l)} m={count}")
+    return lines
+
+
+def mirror_cascode(params: MirrorCascode, name):
+    lines = [_title(name, params), f".subckt {name} in out vcp vdd vss"]
+    lines += row_devices(params.sections(), "vdd")
+    lines += off_devices("", params.sections())
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def cascode_stack(params: CascodeStack, name):
+    ports = [f"s{name_}" for name_ in params.names] + [f"d{name_}" for name_ in params.names]
+    lines = [_title(name, params), f".subckt {name} {' '.join(ports)} vcn vss"]
+    lines += row_devices(params.sections(), "vss")
+    lines += off_devices("", params.sections())
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 WRITERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
-           PseudoRes: pseudo_res, PrBias: pr_bias}
+           PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack}
 
 
 def netlist(params, name):

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 from .. import kit
-from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, TRACK, WELL_OVER_TAP, Box, draw_ring, generator, via1, via2
-from .row import DIFF_SHIFT, LANE_PITCH, MosRow, off_gate_straps
+from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, TRACK, WELL_OVER_TAP, Box, Script, draw_ring, finish, generator, via1, via2
+from .row import DIFF_SHIFT, LANE_PITCH, MosRow, Wiring, off_gate_straps
 
 ROW_GAP = 1.0            # lanes of the upper row to the lanes of the lower row
 SECTION_GAP = 1.5        # outer edge of one section, well included, to the next
@@ -142,3 +142,26 @@ def draw_column(script, wiring, sections, caps=(), bottom=0.0):
     if caps:
         content = draw_caps(script, wiring, caps, bottom).union(content)
     return content
+
+
+def column_layout(sections, name, ports):
+    """A cell of one column inside a substrate ring, its ports on the risers. Returns the script."""
+    script = Script()
+    script.start(name)
+    wiring = Wiring(script)
+    content = draw_column(script, wiring, sections)
+
+    # substrate ring around the rows and risers, on a track to the vss riser
+    inner = wiring.extent(content).grow(MARGIN)
+    outer = draw_ring(script, "p", inner)
+    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
+    via1(script, band_x, band_y)
+    wiring.add("vss", band_y, band_x - PAD_HALF_X)
+    wiring.draw(content)
+
+    for net in ports:
+        script.port(net, "m3", wiring.areas[net])
+    for net, area in wiring.areas.items():
+        if net not in ports:
+            script.label(net, "m3", area)
+    return finish(script, name, outer)

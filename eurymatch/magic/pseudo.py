@@ -1,7 +1,7 @@
 from .. import kit
 from ..params import PrBias, PseudoRes
-from .block import SECTION_GAP, Cap, draw_column, via3
-from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, Box, Script, draw_ring, finish, label_area, ring_label_area, via1, via2
+from .block import SECTION_GAP, Cap, column_layout, draw_column, via3
+from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, Box, Script, draw_ring, finish, label_area, via1, via2
 from .row import Wiring
 
 COLUMN_GAP = 3.0         # riser of one column to the ring of the next
@@ -139,24 +139,6 @@ def groups(params, name):
 
 
 def bias_layout(params: PrBias, name):
-    script = Script()
-    script.start(name)
-    wiring = Wiring(script)
-    content = draw_column(script, wiring, params.sections())
-
-    # substrate ring around the rows and risers, on a track to the vss riser
-    inner = wiring.extent(content).grow(MARGIN)
-    outer = draw_ring(script, "p", inner)
-    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
-    via1(script, band_x, band_y)
-    wiring.add("vss", band_y, band_x - PAD_HALF_X)
-    wiring.draw(content)
-
-    for net in ("ipr", "vp", "vbc", "vdd", "vss"):
-        script.port(net, "m3", wiring.areas[net])
-    for net, area in wiring.areas.items():
-        if net not in ("ipr", "vp", "vbc", "vdd", "vss"):
-            script.label(net, "m3", area)
     groups = {"cell": name, "grid_um": kit.GRID_UM, "groups": [],
               "rings": [{"name": "ring_sub", "tap": "p", "net": "vss", "encloses": []}]}
-    return finish(script, name, outer), groups
+    return column_layout(params.sections(), name, ("ipr", "vp", "vbc", "vdd", "vss")), groups

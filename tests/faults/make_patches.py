@@ -51,3 +51,7 @@ mirroring it (ABCD ABCD in place of ABCD DCBA), so no resistor is centred. The g
         return [None] * self.dummies + placed + [None] * self.dummies''',
           '''        placed = list(self.names) * self.segments
         return [None] * self.dummies + placed + [None] * self.dummies''')])
+make("tests/faults/cascode_unmirrored.patch", """Deliberate test bug: the cascode stack repeats its order of devices in the second half of the
+row instead of mirroring it (ABCD ABCD in place of ABCD DCBA), so no cascode is centred. The geometry check must catch it.""",
+     [(PA, '''        order = mirrored_sequence(tuple(self.members()), 2, self.pattern)''',
+          '''        order = list(self.members()) * 2''')])

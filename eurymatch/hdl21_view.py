@@ -1,0 +1,276 @@
+import sys
+from collections import Counter
+from pathlib import Path
+
+import hdl21 as h
+import sky130_hdl21 as sky130
+
+from . import kit
+from .cells import CELLS
+from .params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .rows import Member, Row
+
+KIT_MOS = {module.name: module for module in sky130.xtors.values()}
+KIT_RES = {module.name: module for module in sky130.ress.values()}
+
+
+# sky130-hdl21 estimates diffusion areas and perimeters, where the plain writer leaves the kit's
+# zeros. Zeros here keep the two netlists alike in simulation.
+DIFFUSION = {name: 0 for name in ("ad", "As", "pd", "ps", "nrd", "nrs")}
+
+
+@h.paramclass
+class MimParams:
+    w = h.Param(dtype=h.Scalar, desc="Width in um")
+    l = h.Param(dtype=h.Scalar, desc="Length in um")
+    m = h.Param(dtype=int, desc="Units in parallel", default=1)
+
+
+# sky130-hdl21 has cap_mim_m3_1, but its parameters carry mf and no m. The kit reads mf only in
+# its mismatch term, so units in parallel need the instance multiplier m, as the plain writer uses.
+MIM = h.ExternalModule(
+    domain="eurymatch",
+    name=kit.model_name("cap_mim_m3_1"),
+    desc="MiM unit of the kit, with the instance multiplier",
+    port_list=[h.Port(name="c0"), h.Port(name="c1")],
+    paramtype=MimParams,
+)
+
+
+class Circuit:
+    """An Hdl21 module whose nets are made on first use, ports first and in order."""
+
+    def __init__(self, name, ports):
+        self.module = h.Module(name=name)
+        self.nets = {}
+        for port in ports:
+            self.nets[port] = self.module.add(h.Port(name=port))
+
+    def net(self, name):
+        if name not in self.nets:
+            self._claim(name)
+            self.nets[name] = self.module.add(h.Signal(name=name))
+        return self.nets[name]
+
+    def _claim(self, name):
+        # nets and instances share one namespace in an Hdl21 module
+        if self.module.get(name) is not None:
+            raise ValueError(f"{self.module.name}: {name} names both a net and an instance")
+
+    def _add(self, name, instance):
+        self._claim(name)
+        self.module.add(instance, name=name)
+
+    def mos(self, name, device, w, l, drain, gate, source, body, m=1):
+        module = KIT_MOS[kit.model_name(device)]
+        params = sky130.MosParams(w=w, l=l, m=m, **DIFFUSION)
+        self._add(name, module(params)(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net(body)))
+
+    def resistor(self, name, w, l, first, second, body):
+        module = KIT_RES[kit.model_name("res_xhigh_po", w)]
+        params = sky130.Sky130PrecResParams(l=l)
+        self._add(name, module(params)(p=self.net(first), n=self.net(second), b=self.net(body)))
+
+    def mim(self, name, w, l, top, bottom, m=1):
+        self._add(name, MIM(MimParams(w=w, l=l, m=m))(c0=self.net(top), c1=self.net(bottom)))
+
+    def chain(self, name, first, second, count, body, w, l):
+        nets = [first] + [f"{name}_node{index}" for index in range(1, count)] + [second]
+        for index in range(count):
+            self.resistor(f"{name}_{index + 1}", w, l, nets[index], nets[index + 1], body)
+
+    def resistor_dummies(self, count, net, w, l):
+        for index in range(count):
+            self.resistor(f"RDUMMY{index + 1}", w, l, net, net, net)
+
+    def off_devices(self, tag, rows):
+        """Dummy and isolation fingers of (off rail, row) pairs, one instance per kind of finger."""
+        found = Counter()
+        for rail, row in rows:
+            for left, right in row.off_fingers():
+                found[(*sorted((left, right)), rail, row.device, row.w, row.l)] += 1
+        for index, ((left, right, rail, device, w, l), count) in enumerate(sorted(found.items()), start=1):
+            self.mos(f"{tag}OFF{index}", device, w, l, left, rail, right, rail, m=count)
+
+    def row_members(self, rows, body):
+        for row in rows:
+            for name, member in row.members.items():
+                count = sum(fingers for owner, fingers in row.placements if owner == name)
+                if member.through:
+                    raise ValueError(f"{name} is a series member, which this view does not draw as one device")
+                if count:
+                    self.mos(name, row.device, row.w, row.l, member.drain, member.gate, member.source, body, m=count)
+
+
+def section_rows(sections):
+    return [(section.net, row) for section in sections for row in section.rows]
+
+
+def pair_split(params: PairSplit, name):
+    circuit = Circuit(name, ["inp", "inn", "d1a", "d1b", "d2a", "d2b", "tail", "nw", "vss"])
+    rows = 2 if params.pattern == "common_centroid_2d" else 1
+    for half, gate, drain in (("1a", "inp", "d1a"), ("1b", "inp", "d1b"), ("2a", "inn", "d2a"), ("2b", "inn", "d2b")):
+        circuit.mos(f"M{half}", params.device, params.w, params.l, drain, gate, "tail", "nw", m=params.fingers)
+    circuit.mos("DUMMY", params.device, params.w, params.l, "tail", "nw", "tail", "nw", m=2 * rows * params.dummies)
+    return circuit.module
+
+
+def ring(params: Ring, name):
+    return Circuit(name, ["nw" if params.tap == "n" else "vss"]).module
+
+
+def res_array(params: ResArray, name):
+    ports = [net for resistor in params.names for net in params.terminals(resistor)]
+    circuit = Circuit(name, [*ports, "vss"])
+    for resistor in params.names:
+        circuit.chain(resistor, *params.terminals(resistor), params.segments, "vss", params.w, params.l)
+    circuit.resistor_dummies(2 * params.dummies, "vss", params.w, params.l)
+    return circuit.module
+
+
+def mirror_row(params: MirrorDegen):
+    """The transistor row as a shared-diffusion row, which yields its dummies and isolation fingers."""
+    stack = params.reference_nets()
+    members = {net: Member("g", net, params.source(net)) for net in params.outputs}
+    members["g"] = Member("g", "g", stack[0], tuple(stack[1:-1]))
+    return Row(params.device, params.w, params.l, members, tuple(params.placements()), params.dummies, ("g",))
+
+
+def mirror_degen(params: MirrorDegen, name):
+    rail = params.rail
+    ports = ["g", *params.outputs, "vdd", "vss"] if rail == "vdd" else ["g", *params.outputs, "vss"]
+    circuit = Circuit(name, ports)
+
+    stack = params.reference_nets()
+    for index, (low, high) in enumerate(zip(stack, stack[1:]), start=1):
+        circuit.mos(f"Mref{index}", params.device, params.w, params.l, high, "g", low, rail)
+    for net in params.outputs:
+        circuit.mos(params.device_name(net), params.device, params.w, params.l, net, "g", params.source(net), rail,
+                    m=params.units)
+    circuit.off_devices("", [(rail, mirror_row(params))])
+
+    # degeneration
+    circuit.chain("Rref", "sref", rail, params.ratio * params.res_segments, rail, params.res_w, params.res_l)
+    for net in params.outputs:
+        circuit.chain(params.resistor_name(net), params.source(net), rail, params.res_segments, rail, params.res_w,
+                      params.res_l)
+    circuit.resistor_dummies(2 * params.res_dummies, rail, params.res_w, params.res_l)
+    return circuit.module
+
+
+def pseudo_res(params: PseudoRes, name):
+    circuit = Circuit(name, ["out", "inn", "ref", "inp", "vn", "vp", "vbc", "vdd", "vss"])
+    nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    element = (params.device, params.w, params.l)
+    follow = (pfet, params.follow_w, params.follow_l)
+    unit = (params.unit_w, params.unit_l)
+    gate = (nfet, params.gate_w, params.gate_l)
+
+    for side, first, last in (("n", "out", "inn"), ("p", "ref", "inp")):
+        ends = [first] + [f"{side}{index}" for index in range(1, params.pairs)] + [last]
+        for index, (a, b) in enumerate(zip(ends, ends[1:]), start=1):
+            node = f"{side}{index}"
+            net = params.pair_nets(node)
+            m, g, well, y, d, x = (net[key] for key in ("m", "g", "w", "y", "d", "x"))
+            tag = node.upper()
+
+            # elements and replica
+            circuit.mos(f"{tag}E1", *element, a, g, m, well)
+            circuit.mos(f"{tag}E2", *element, b, g, m, well)
+            circuit.mos(f"{tag}REPLICA", *element, d, g, well, well, m=params.replica)
+
+            # well buffer
+            circuit.mos(f"{tag}FOLLOW", *follow, "vss", m, y, y)
+            circuit.mos(f"{tag}COPY", *follow, well, well, y, y)
+            circuit.mos(f"{tag}SOURCE", pfet, *unit, y, "vp", "vdd", "vdd", m=params.source)
+            circuit.mos(f"{tag}BUFFER", nfet, *unit, x, "vn", "vss", "vss", m=params.buffer)
+            circuit.mos(f"{tag}CASCODE", *gate, well, "vbc", x, "vss", m=params.buffer)
+
+            # level shift
+            circuit.mos(f"{tag}SINK", nfet, *unit, d, "vn", "vss", "vss", m=params.sink)
+            circuit.mos(f"{tag}COMMON", *gate, g, "vbc", d, "vss", m=params.common)
+            loads = ["vdd", *net["loads"], g]
+            for step, (top, bottom) in enumerate(zip(loads, loads[1:]), start=1):
+                circuit.mos(f"{tag}LOAD{step}", pfet, *unit, bottom, "vp", top, "vdd")
+
+            # c0 is the metal4 plate, kept on the quiet node
+            circuit.mim(f"{tag}CENTREA", params.centre_w, params.centre_w, m, a)
+            circuit.mim(f"{tag}CENTREB", params.centre_w, params.centre_w, m, b)
+            circuit.mim(f"{tag}HOLD", params.cap_w, params.cap_w, g, well, m=params.hold)
+
+            circuit.off_devices(tag, section_rows(params.pair_sections(node, a, b)))
+    return circuit.module
+
+
+def pr_bias(params: PrBias, name):
+    circuit = Circuit(name, ["ipr", "vp", "vbc", "vdd", "vss"])
+    unit = (params.device, params.w, params.l)
+    punit = ("pfet_01v8_lvt", params.w, params.l)
+    circuit.mos("IPR", *unit, "ipr", "ipr", "vss", "vss", m=params.ratio)
+    circuit.mos("VPN", *unit, "vp", "ipr", "vss", "vss", m=params.pdiode)
+    circuit.mos("VP", *punit, "vp", "vp", "vdd", "vdd")
+    circuit.mos("VBCP", *punit, "vbc", "vp", "vdd", "vdd")
+
+    stack = ["vbc", *(f"vbc{step}" for step in range(1, params.stack)), "vss"]
+    for step, (top, bottom) in enumerate(zip(stack, stack[1:]), start=1):
+        circuit.mos(f"VBC{step}", params.device, params.gate_w, params.gate_l, top, "vbc", bottom, "vss")
+    circuit.off_devices("", section_rows(params.sections()))
+    return circuit.module
+
+
+def mirror_cascode(params: MirrorCascode, name):
+    circuit = Circuit(name, ["in", "out", "vcp", "vdd", "vss"])
+    circuit.row_members(params.rows(), "vdd")
+    circuit.off_devices("", section_rows(params.sections()))
+    return circuit.module
+
+
+def cascode_stack(params: CascodeStack, name):
+    ports = [f"s{member}" for member in params.names] + [f"d{member}" for member in params.names]
+    circuit = Circuit(name, [*ports, "vcn", "vss"])
+    circuit.row_members(params.rows(), "vss")
+    circuit.off_devices("", section_rows(params.sections()))
+    return circuit.module
+
+
+BUILDERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
+            PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack}
+
+
+def module(params, name):
+    builder = BUILDERS.get(type(params))
+    if builder is None:
+        raise TypeError(f"no Hdl21 builder for {type(params).__name__}, "
+                        "so only the plain writer eurymatch.spice netlists it")
+    return builder(params, name)
+
+
+def write(name, directory):
+    if name not in CELLS:
+        raise KeyError(f"{name} is not a cell of eurymatch.cells")
+    path = Path(directory) / f"{name}.spice"
+    with open(path, "w") as file:
+        h.netlist(module(CELLS[name], name), file, fmt="spice")
+    return path
+
+
+def main(arguments):
+    if len(arguments) < 2:
+        print("usage: python -m eurymatch.hdl21_view DIRECTORY CELL...", file=sys.stderr)
+        return 2
+    directory, names = Path(arguments[0]), arguments[1:]
+    directory.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    for name in names:
+        try:
+            print(write(name, directory))
+        except Exception as error:
+            # one broken cell does not hide the others
+            print(f"hdl21_view: {name}: {error}", file=sys.stderr)
+            (directory / f"{name}.spice").unlink(missing_ok=True)
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

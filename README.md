@@ -33,6 +33,10 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | mirror_degen | NMOS sinks M3a, M3b, M4a and M4b with their degeneration, and the diode-connected reference | g d3a d3b d4a d4b vss |
 | mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
 | pseudo_res | both feedback pseudo-resistors, each two back-to-back pfet_01v8_lvt pairs (W 1 um, L 10 um) with a buffered well, a replica level shift of 20 element units, a 1 pF hold capacitor and centring MiM capacitors (study/pseudo_res). One column per pair, in the order n1 p1 p2 n2, the right half the mirror image of the left | out inn ref inp vn vp vbc vdd vss |
+| mirror_cascode | high-swing PMOS cascode load of the folded branches: sources M7 and M8 (4 fingers of W 2 um, L 4 um each, ABBA), cascodes M9 and M10 (4 fingers of W 2 um, L 1 um each, ABBA) and the bias diode M13 (W 0.42 um, L 12 um), 150 nA per branch with 25 nA into M13 | in out vcp vdd vss |
+| mirror_cascode_half | the same load with half the fingers (2 of each device), one finger per place | in out vcp vdd vss |
+| cascode_stack | NMOS cascodes M5a, M5b, M6a and M6b, 4 fingers of W 4 um, L 1 um each, in one row 5a 5b 6a 6b 6b 6a 5b 5a on the shared gate vcn, 75 nA each | s5a s5b s6a s6b d5a d5b d6a d6b vcn vss |
+| cascode_stack_half | the same stack with half the fingers | s5a s5b s6a s6b d5a d5b d6a d6b vcn vss |
 | pr_bias | turns ipr (30 NMOS units of W 1 um, L 20 um, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Without its start-up timer | ipr vp vbc vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
@@ -71,6 +75,16 @@ The conductance row is met on the extracted netlist at the three corners. The od
 eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring, pseudo) on a shared core in row.py. eurymatch/rows.py holds the placement of a transistor row (its fingers, dummies and isolation fingers), which the layout and the schematic writer both read. block.py stacks rows into sections, each inside its own tap ring, and places MiM units with their plates taken down to metal2 tracks. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
 
 The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets.
+
+## Hdl21 view
+
+eurymatch.hdl21_view builds an Hdl21 module for each cell from the same parameter object the plain SPICE writer reads. The kit's transistors and resistors come from sky130-hdl21. The view runs in a venv of its own, `.venv-hdl21`, pinned in requirements-hdl21.txt, because Hdl21 brings pydantic, protobuf, numpy and pandas that the main venv does without. To netlist every cell through Hdl21:
+
+    make hdl21
+
+This builds the venv on first use and writes build/hdl21/CELL.spice. One cell is netlisted with `.venv-hdl21/bin/python -m eurymatch.hdl21_view DIRECTORY CELL`. Inside Python, `eurymatch.hdl21_view.module(params, name)` returns the module, to be instantiated in a larger Hdl21 design.
+
+The plain writer stays the reference. Its netlists are the ones that netlist/ keeps and sign-off reads. tests/test_hdl21.py compares the two views of every cell, so `make test` builds `.venv-hdl21` as well. The views must have the same kit devices with the same sizes to the nanometre, the same counts and the same connections. Internal nets are matched by their place in the circuit, not by name. Drain and source of a transistor count as interchangeable, and so do the two ends of a resistor segment, but the plates of a MiM unit do not. sky130-hdl21 gives its MiM capacitor no multiplier, so the view declares the kit's cap_mim_m3_1 as an external module with w, l and m. A new primitive needs a builder in eurymatch.hdl21_view, or its cells fail that test with the name of their class.
 
 ## Changing a cell
 
