@@ -31,7 +31,7 @@ Xdp1y 0 xcell.p1y sky130_fd_pr__model__parasitic__diode_pd2nw area=662.310 perim
 Xdp2y 0 xcell.p2y sky130_fd_pr__model__parasitic__diode_pd2nw area=662.310 perim=118.86
 
 * sources and loads, one well per pair
-Xdvdd vdd 0 sky130_fd_pr__model__parasitic__diode_pd2nw area={4*3086.398} perim={4*442.54}
+Xdvdd 0 vdd sky130_fd_pr__model__parasitic__diode_pd2nw area={4*3086.398} perim={4*442.54}
 
 .nodeset v(xcell.n1)=0.4 v(xcell.p1)=0.4
 .nodeset v(xcell.n1m)=0.4 v(xcell.n1w)=0.4 v(xcell.n1y)=0.7 v(xcell.n1g)=0.3 v(xcell.n1d)=0.2
@@ -61,3 +61,8 @@ XCinp inp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100
 XCfp inp 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 Xr out inm ref inp vdd vn vp vbc pseudo_cell
 .ends
+
+* saved vectors
+* The flattened cell has about 2000 nodes. Saving them all over 1.2 s takes some 4 GB
+* per run, and the decks read only these.
+.save v(out) v(inm) v(inp) v(a) v(b) i(vd)
