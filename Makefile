@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail \
-	pseudo_res pr_bias mirror_cascode mirror_cascode_half cascode_stack cascode_stack_half
+	pseudo_res pr_bias mirror_cascode mirror_cascode_half cascode_stack cascode_stack_half cap_array cap_array_small
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard eurymatch/*.py eurymatch/magic/*.py)
@@ -60,3 +60,11 @@ test: setup
 
 clean:
 	rm -rf build
+
+.PHONY: input-cap
+
+# a stale netlist must not pass for a fresh one
+input-cap: setup
+	rm -f build/extracted/cap_array.spice
+	signoff extract signoff/preamp.toml cap_array
+	$(PY) -m eurymatch.input_cap build/extracted/cap_array.spice inn inp

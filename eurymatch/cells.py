@@ -1,4 +1,4 @@
-from .params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 
 CELLS = {
     "pair_split": PairSplit(w=10, l=2, fingers=8, pattern="common_centroid_2d", dummies=3),
@@ -21,4 +21,8 @@ CELLS = {
                                          bias_w=0.42, bias_l=12),
     "cascode_stack": CascodeStack(w=4, l=1, fingers=2),
     "cascode_stack_half": CascodeStack(w=4, l=1, fingers=1),
+    "cap_array": CapArray(w=10, l=10, columns=17, groups=(("Cin_n", "inn", "in_n", 100), ("Cin_p", "inp", "in_p", 100),
+                                                          ("Cf_n", "inn", "out", 1), ("Cf_p", "inp", "fb_p", 1)),
+                          centre=("Cf_n", "Cf_p")),
+    "cap_array_small": CapArray(w=8.66, l=8.66, columns=2, groups=(("Cc", "cca", "ccb", 4),)),
 }

@@ -15,7 +15,7 @@ LAYERS = {
 METAL_STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 LABEL_DATATYPES = (5, 16)
 IMPLANTS = {"n": "nsdm", "p": "psdm"}
-KINDS = ("mos", "resistor")
+KINDS = ("mos", "resistor", "capacitor")
 USAGE = "usage: python3 -m eurymatch.geometry GDS JSON [GDS JSON ...]"
 
 
@@ -34,6 +34,30 @@ class Gate:
 class Body:
     box: db.Box
     heads: dict  # net cluster id to net name
+
+
+@dataclass(eq=False)
+class Unit:
+    box: db.Box
+    top: str | None
+    bottom: str | None
+
+
+@dataclass
+class Lattice:
+    pitch: list  # x, y
+    origin: list
+
+    def position(self, column, row):
+        return (self.origin[0] + column * self.pitch[0], self.origin[1] + row * self.pitch[1])
+
+    def place(self, point, tolerance):
+        """Column and row of the grid position within tolerance of point, or None."""
+        index = tuple(round((value - start) / step)
+                      for value, start, step in zip(point, self.origin, self.pitch))
+        if all(abs(value - exact) <= tolerance for value, exact in zip(point, self.position(*index))):
+            return index
+        return None
 
 
 # SPEC
@@ -63,6 +87,17 @@ def load_member(member, group):
             raise CheckError(f"key 'through' in {what} must list net names")
         if through and "source" not in member:
             raise CheckError(f"key 'through' in {what} needs a source")
+        return
+    if group["kind"] == "capacitor":
+        require(member, what, {"plates": list})
+        if not member["plates"]:
+            raise CheckError(f"key 'plates' in {what} lists no plate pairs")
+        for plates in member["plates"]:
+            if (not isinstance(plates, list) or len(plates) != 2
+                    or not all(isinstance(net, str) for net in plates)):
+                raise CheckError(f"key 'plates' in {what} must list pairs of exactly two net names")
+            if plates[0] == plates[1]:
+                raise CheckError(f"key 'plates' in {what} names {plates[0]} twice in one pair")
         return
     require(member, what, {"ends": list})
     ends = member["ends"]
@@ -96,7 +131,9 @@ def load_spec(json_path):
         group.setdefault("kind", "mos")
         if group["kind"] not in KINDS:
             raise CheckError(f"group {group['name']} has kind '{group['kind']}', "
-                             f"expected 'mos' or 'resistor'")
+                             f"expected 'mos', 'resistor' or 'capacitor'")
+        if group["kind"] == "capacitor":
+            require(group, f"group {group['name']}", {"dummy_net": str})
         for member in group["members"]:
             load_member(member, group)
 
@@ -130,6 +167,7 @@ class Design:
         self.extract()
         self.find_gates()
         self.find_bodies()
+        self.find_units()
 
     def top_cell(self, cell_name):
         tops = self.layout.top_cells()
@@ -219,6 +257,13 @@ class Design:
                     heads[net.cluster_id] = net.name or None
             self.bodies.append(Body(box, heads))
 
+    def find_units(self):
+        self.units = []
+        for polygon in self.region("capm").each():
+            box = polygon.bbox()
+            centre = box.center()
+            self.units.append(Unit(box, self.net_name("met4", centre), self.net_name("met3", centre)))
+
 
 def inner_point(polygon):
     # the vertex mean of a convex piece lies inside it; the bbox centre of a ring does not
@@ -286,11 +331,22 @@ def resistor_chain(design, member):
     return None, "; ".join(reasons)
 
 
+def member_units(units, member):
+    plates = {tuple(pair) for pair in member["plates"]}
+    return [unit for unit in units if (unit.top, unit.bottom) in plates]
+
+
 def resolve(group, design):
     parts, failures = {}, []
     for member in group["members"]:
         name = member["name"]
-        if group["kind"] == "resistor":
+        if group["kind"] == "capacitor":
+            units = member_units(design.units, member)
+            if units:
+                parts[name] = units
+            else:
+                failures.append(f"no unit for member {name} in group {group['name']}")
+        elif group["kind"] == "resistor":
             chain, reason = resistor_chain(design, member)
             if chain:
                 parts[name] = chain
@@ -319,6 +375,63 @@ def microns(value, dbu):
     return f"{float(value * dbu):.4f}"
 
 
+def box_centre(box):
+    return Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)
+
+
+def fit_axis(values, near):
+    """Pitch, origin and indices of evenly spaced values along one axis, without a pitch for one position."""
+    ordered = sorted(values)
+    gaps = [high - low for low, high in zip(ordered, ordered[1:]) if high - low > near]
+    mean = sum(values) / len(values)
+    if not gaps:
+        return None, mean, [0] * len(values)
+
+    # A least squares fit from rough indices. A member shifted as a whole drags the origin only
+    # part of the way, so the centroid rule and not this one reports it.
+    step = min(gaps)
+    indices = [round((value - ordered[0]) / step) for value in values]
+    middle = Fraction(sum(indices), len(indices))
+    pitch = (sum((index - middle) * (value - mean) for index, value in zip(indices, values))
+             / sum((index - middle) ** 2 for index in indices))
+    return pitch, mean - pitch * middle, indices
+
+
+def fit_lattice(boxes, spares, tolerance):
+    """The grid that every box centre sits on within tolerance, regular along x and along y.
+
+    Along an axis where the boxes take one position, the nearest spare box straight beside them
+    sets the pitch.
+    """
+    centres = [box_centre(box) for box in boxes]
+
+    # centres nearer than half a unit share a column or row
+    near = Fraction(min(min(box.width(), box.height()) for box in boxes), 2)
+    fits = [fit_axis([centre[axis] for centre in centres], near) for axis in (0, 1)]
+    if fits[0][0] is None and fits[1][0] is None:
+        raise CheckError("member units take one grid position, too few to find the pitch")
+
+    pitch = [fit[0] for fit in fits]
+    origin = [fit[1] for fit in fits]
+    for axis, across in ((0, 1), (1, 0)):
+        if pitch[axis] is not None:
+            continue
+        lines = {origin[across] + index * pitch[across] for index in fits[across][2]}
+        distances = [abs(spare[axis] - origin[axis]) for spare in map(box_centre, spares)
+                     if any(abs(spare[across] - line) <= tolerance for line in lines)]
+        distances = [distance for distance in distances if distance > near]
+        if not distances:
+            side = "column" if axis == 0 else "row"
+            raise CheckError(f"member units fill one {side} and no dummy beside it gives the pitch")
+        pitch[axis] = min(distances)
+
+    lattice = Lattice(pitch, origin)
+    for centre, index in zip(centres, zip(fits[0][2], fits[1][2])):
+        if lattice.place(centre, tolerance) != index:
+            raise CheckError("units are not on one grid")
+    return lattice
+
+
 # CHECKS
 
 def check_centroids(spec, members, design, grid):
@@ -339,9 +452,50 @@ def check_centroids(spec, members, design, grid):
     return failures
 
 
-def check_dummies(spec, members, design):
+def check_dummy_ring(group, parts, design, grid):
+    name = group["name"]
+    boxes = [unit.box for units in parts.values() for unit in units]
+    if not boxes:
+        return []
+    spares = [unit.box for unit in design.units if unit.top == unit.bottom == group["dummy_net"]]
+    try:
+        lattice = fit_lattice(boxes, spares, grid)
+    except CheckError as error:
+        return [f"cannot check: group {name}: {error}"]
+
+    taken = [lattice.place(box_centre(box), grid) for box in boxes]
+    dummies = {lattice.place(box_centre(box), grid) for box in spares}
+
+    columns = [column for column, _ in taken]
+    rows = [row for _, row in taken]
+    left, right = min(columns) - 1, max(columns) + 1
+    bottom, top = min(rows) - 1, max(rows) + 1
+    sides = {
+        "left": [(left, row) for row in range(bottom, top + 1)],
+        "right": [(right, row) for row in range(bottom, top + 1)],
+        "bottom": [(column, bottom) for column in range(left, right + 1)],
+        "top": [(column, top) for column in range(left, right + 1)],
+    }
+
+    failures = []
+    for side, positions in sides.items():
+        empty = [position for position in positions if position not in dummies]
+        if empty:
+            x, y = lattice.position(*empty[0])
+            failures.append(
+                f"dummy ring incomplete: group {name}: {len(empty)} of {len(positions)} positions on "
+                f"the {side} side hold no dummy unit, first at ({microns(x, design.dbu)}, "
+                f"{microns(y, design.dbu)}) um")
+    return failures
+
+
+def check_dummies(spec, members, design, grid):
     failures = []
     for group in spec["groups"]:
+        if group["kind"] == "capacitor":
+            failures += check_dummy_ring(group, members[group["name"]], design, grid)
+            continue
+
         owners = {}
         for name, parts in members[group["name"]].items():
             for part in parts:
@@ -396,7 +550,7 @@ def check_ring(ring, design, met1, members):
             for part in parts:
                 target += part.box
     if ring["encloses"] and target.empty():
-        return f"cannot check: ring {name}: enclosed groups have no gates or resistor bodies"
+        return f"cannot check: ring {name}: enclosed groups have no gates, resistor bodies or MiM units"
 
     fault = "met1 over the tap ring has no hole"
     for tap in on_net:
@@ -441,7 +595,7 @@ def run(gds_path, json_path):
         members[group["name"]], missing = resolve(group, design)
         problems += missing
     return cell, (problems + check_centroids(spec, members, design, grid)
-                  + check_dummies(spec, members, design) + check_rings(spec, members, design))
+                  + check_dummies(spec, members, design, grid) + check_rings(spec, members, design))
 
 
 def check(gds_path, json_path):

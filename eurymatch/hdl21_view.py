@@ -7,7 +7,7 @@ import sky130_hdl21 as sky130
 
 from . import kit
 from .cells import CELLS
-from .params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 from .rows import Member, Row
 
 KIT_MOS = {module.name: module for module in sky130.xtors.values()}
@@ -233,8 +233,27 @@ def cascode_stack(params: CascodeStack, name):
     return circuit.module
 
 
+def cap_array(params: CapArray, name):
+    ports = []
+    for group in params.groups:
+        ports += [group[2]] if group[2] not in ports else []
+    for group in params.groups:
+        ports += [group[1]] if group[1] not in ports else []
+    circuit = Circuit(name, [*ports, params.dummy_net])
+    for group, top, bottom, units in params.groups:
+        circuit.mim(group, params.w, params.l, top, bottom, m=units)
+
+    # the ring around the grid and the places of the grid that no group takes
+    grid = params.placement()
+    ring = 2 * (params.rows + 2) + 2 * params.columns
+    spare = sum(1 for row in range(params.rows) for column in range(params.columns) if grid[(row, column)] is None)
+    circuit.mim("DUMMY", params.w, params.l, params.dummy_net, params.dummy_net, m=ring + spare)
+    return circuit.module
+
+
 BUILDERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
-            PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack}
+            PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack,
+            CapArray: cap_array}
 
 
 def module(params, name):

@@ -381,6 +381,96 @@ class CascodeStack(Primitive):
 
 
 @dataclass(frozen=True, kw_only=True)
+class CapArray(Primitive):
+    """MiM units of w by l on a rows by columns grid, each group point-symmetric about the centre,
+    inside one ring of dummy units and a substrate ring.
+
+    groups holds (name, top net, bottom net, units). The groups named in centre have one unit
+    each and take the middle places in pairs about the centre. Places left over are dummies at
+    the centre, with both plates on dummy_net, like the ring.
+    """
+
+    device: str = "cap_mim_m3_1"
+    pattern: str = "common_centroid_2d"
+    dummies: int = 1
+    groups: tuple = ()
+    centre: tuple = ()
+    columns: int = 2
+    dummy_net: str = "vss"
+
+    def __post_init__(self):
+        super().__post_init__()
+        _one_of("device", self.device, ("cap_mim_m3_1",), "a MiM unit")
+        _one_of("pattern", self.pattern, ("common_centroid_2d",), "a MiM array placement")
+        if self.dummies != 1:
+            _refuse("dummies", "the array has exactly one ring of dummy units")
+        _positive_int("columns", self.columns)
+        names = [group[0] for group in self.groups] if all(isinstance(group, tuple) and len(group) == 4
+                                                            for group in self.groups) else None
+        if not self.groups or names is None or len(set(names)) != len(names):
+            _refuse("groups", f"{self.groups!r} must be distinct (name, top, bottom, units) entries")
+        for name, top, bottom, units in self.groups:
+            if not all(isinstance(net, str) and net.isidentifier() for net in (name, top, bottom)) or top == bottom:
+                _refuse("groups", f"{name!r} needs two different net names")
+            if self.dummy_net in (top, bottom):
+                _refuse("groups", f"{name} uses the dummy net {self.dummy_net}")
+            _positive_int("groups", units)
+            if name in self.centre and units != 1:
+                _refuse("centre", f"{name} has {units} units, and a centre group has one")
+            if name not in self.centre and units % 2:
+                _refuse("groups", f"{name} has {units} units, which cannot be placed in pairs about the centre")
+        if any(name not in names for name in self.centre) or len(self.centre) % 2:
+            _refuse("centre", f"{self.centre!r} must name an even number of the groups")
+        if self.rows * self.columns % 2:
+            _refuse("columns", f"{self.rows} rows by {self.columns} columns have a middle place that no pair can take")
+
+    @property
+    def units(self):
+        return sum(group[3] for group in self.groups)
+
+    @property
+    def rows(self):
+        return -(-self.units // self.columns)
+
+    def group(self, name):
+        return next(group for group in self.groups if group[0] == name)
+
+    def placement(self):
+        """Group name, or None for a dummy, at each (row, column) of the grid, row 0 at the bottom."""
+        rows, columns = self.rows, self.columns
+        mirror = lambda place: (rows - 1 - place[0], columns - 1 - place[1])
+        middle = ((rows - 1) / 2, (columns - 1) / 2)
+        half = sorted({min(place, mirror(place)) for place in
+                       ((row, column) for row in range(rows) for column in range(columns))})
+        by_distance = sorted(half, key=lambda place: ((place[0] - middle[0]) ** 2 + (place[1] - middle[1]) ** 2,
+                                                      place))
+        grid = {}
+
+        # centre groups in pairs, then the spare places as dummies, nearest the centre first
+        centre = list(self.centre)
+        spare = rows * columns - self.units
+        for place in by_distance:
+            if centre:
+                grid[place], grid[mirror(place)] = centre[0], centre[1]
+                centre = centre[2:]
+            elif spare:
+                grid[place] = grid[mirror(place)] = None
+                spare -= 2
+
+        # the other groups alternate by the parity of the place, each in pairs about the centre
+        quota = {name: units // 2 for name, _, _, units in self.groups if name not in self.centre}
+        order = list(quota)
+        for place in half:
+            if place in grid:
+                continue
+            preferred = order[(place[0] + place[1]) % len(order)]
+            name = preferred if quota[preferred] else next(other for other in order if quota[other])
+            quota[name] -= 1
+            grid[place] = grid[mirror(place)] = name
+        return grid
+
+
+@dataclass(frozen=True, kw_only=True)
 class PseudoRes(Primitive):
     """Both feedback pseudo-resistors: back-to-back pfet pairs with buffered wells and replica level shifts.
 

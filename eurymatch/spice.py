@@ -1,7 +1,7 @@
 from collections import Counter
 
 from . import kit
-from .params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
 
 
 def _title(name, params):
@@ -200,8 +200,31 @@ def cascode_stack(params: CascodeStack, name):
     return "\n".join(lines) + "\n"
 
 
+def cap_array(params: CapArray, name):
+    unit = f"{kit.model_name('cap_mim_m3_1')} W={params.w:g} L={params.l:g}"
+    lines = [_title(name, params), f".subckt {name} {' '.join(cap_ports(params))}"]
+    for group, top, bottom, units in params.groups:
+        lines.append(f"X{group} {top} {bottom} {unit} m={units}")
+    dummies = sum(1 for owner in params.placement().values() if owner is None)
+    dummies += 2 * (params.rows + params.columns) + 4
+    lines.append(f"XDUMMY {params.dummy_net} {params.dummy_net} {unit} m={dummies}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def cap_ports(params: CapArray):
+    """Bottom nets, then top nets, each in the order of the groups, then the dummy net."""
+    ports = []
+    for index in (2, 1):
+        for group in params.groups:
+            if group[index] not in ports:
+                ports.append(group[index])
+    return ports + [params.dummy_net]
+
+
 WRITERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
-           PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack}
+           PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack,
+           CapArray: cap_array}
 
 
 def netlist(params, name):

@@ -360,6 +360,196 @@ def test_ring_with_wrong_implant_fails(build):
     assert_fails(geometry.check(gds, spec("ntap_ring")), "ring not closed")
 
 
+# MIM ARRAYS
+
+# columns and rows from the bottom left of layouts.CAP_ARRAY
+CIN_P_UNITS = [(1, 2), (4, 2), (2, 1), (3, 1)]
+SIDE_GAPS = {"left": (0, 1), "right": (5, 2), "bottom": (2, 0), "top": (3, 3)}
+
+
+def caps(rows=layouts.CAP_ARRAY, ring=None, **array_options):
+    return layouts.combine(layouts.cap_array(rows, **array_options),
+                           ring if ring is not None else layouts.ring(inner=layouts.cap_frame(rows)))
+
+
+def test_clean_cap_array_passes(build):
+    assert geometry.check(build(caps(), "cap_array"), spec("cap_array")) == []
+
+
+def test_units_resolve_to_plate_nets(build):
+    design = geometry.Design(build(caps(), "cap_array"), "cap_array")
+    plates = [(unit.top, unit.bottom) for unit in design.units]
+    assert len(plates) == 24
+    assert plates.count(("vss", "vss")) == 16
+    assert plates.count(("inp", "in_p")) == plates.count(("inn", "in_n")) == 4
+
+
+def test_plate_labels_on_pin_layers_name_nets(build):
+    swapped = {5: 16, 16: 5}
+    description = caps()
+    description["labels"] = [((layer, swapped[datatype]), x, y, text)
+                             for (layer, datatype), x, y, text in description["labels"]]
+    assert geometry.check(build(description, "cap_array"), spec("cap_array")) == []
+
+
+def test_cap_centroid_matches_hand_calculation(build):
+    # three Cin_p units cut to 10 um x 5 um about their centres, the one at column 4 kept 10 um square
+    sizes = {position: (10000, 5000) for position in CIN_P_UNITS if position != (4, 2)}
+    gds = build(caps(sizes=sizes), "cap_array")
+    design = geometry.Design(gds, "cap_array")
+    members, missing = geometry.resolve(geometry.load_spec(spec("cap_array"))["groups"][0], design)
+    assert missing == []
+
+    # centres at 13 um times column and row, weights 50 and 100 square um
+    expected_x = (50 * 13000 + 100 * 52000 + 50 * 26000 + 50 * 39000) / 250
+    expected_y = (50 * 26000 + 100 * 26000 + 50 * 13000 + 50 * 13000) / 250
+    assert (expected_x, expected_y) == (36400.0, 20800.0)
+    assert geometry.centroid([unit.box for unit in members["Cin_p"]]) == (36400, 20800)
+    assert geometry.centroid([unit.box for unit in members["Cin_n"]]) == (32500, 19500)
+
+    failures = geometry.check(gds, spec("cap_array"))
+    assert_fails(failures, "centroid mismatch")
+    assert "Cin_p at (36.4000, 20.8000) um and Cin_n at (32.5000, 19.5000) um" in failures[0]
+
+
+@pytest.mark.parametrize("shift, passes", [((5, 0), True), ((6, 0), False), ((0, 5), True), ((0, 6), False)],
+                         ids=["x_5nm", "x_6nm", "y_5nm", "y_6nm"])
+def test_cap_centroid_limit(build, shift, passes):
+    failures = geometry.check(build(caps(member_shifts={"A": shift}), "cap_array"), spec("cap_array"))
+    if passes:
+        assert failures == []
+    else:
+        assert_fails(failures, "centroid mismatch")
+
+
+@pytest.mark.parametrize("letter", ["A", "B"], ids=["Cin_p_off", "Cin_n_off"])
+def test_cap_either_member_off_fails(build, letter):
+    gds = build(caps(member_shifts={letter: (6, 0)}), "cap_array")
+    assert_fails(geometry.check(gds, spec("cap_array")), "centroid mismatch")
+
+
+def test_member_with_several_plate_pairs(build):
+    gds = build(caps(layouts.FEEDBACK_ARRAY), "cap_array")
+    design = geometry.Design(gds, "cap_array")
+    member = {"name": "Cf", "plates": [["inn", "out"], ["inp", "fb_p"]]}
+    units = geometry.member_units(design.units, member)
+    assert sorted((unit.top, unit.bottom) for unit in units) == [("inn", "out")] * 2 + [("inp", "fb_p")] * 2
+    assert geometry.centroid([unit.box for unit in units]) == (32500, 19500)
+    assert geometry.check(gds, spec("cap_feedback")) == []
+
+
+def test_plates_are_matched_top_first(build):
+    # Cin_n listed as in_n over inn, the wrong way up
+    failures = geometry.check(build(caps(), "cap_array"), spec("cap_wrong_plates"))
+    assert failures == ["no unit for member Cin_n in group inputs"]
+
+
+@pytest.mark.parametrize("letter", [" ", "D"], ids=["empty", "dummy"])
+def test_inner_position_may_be_empty_or_dummy(build, letter):
+    rows = ["DDDDDDD", "DAB BAD", "DBA ABD", "DDDDDDD"]
+    rows = layouts.replaced(layouts.replaced(rows, 3, 1, letter), 3, 2, letter)
+    assert geometry.check(build(caps(rows), "cap_array"), spec("cap_array")) == []
+
+
+@pytest.mark.parametrize("side", list(SIDE_GAPS))
+def test_missing_ring_dummy_fails(build, side):
+    rows = layouts.replaced(layouts.CAP_ARRAY, *SIDE_GAPS[side], " ")
+    failures = geometry.check(build(caps(rows), "cap_array"), spec("cap_array"))
+    assert_fails(failures, "dummy ring incomplete: group inputs")
+    count = 4 if side in ("left", "right") else 6
+    assert f"1 of {count} positions on the {side} side" in failures[0]
+
+
+def test_missing_ring_corner_fails_on_both_sides(build):
+    rows = layouts.replaced(layouts.CAP_ARRAY, 0, 3, " ")
+    failures = geometry.check(build(caps(rows), "cap_array"), spec("cap_array"))
+    assert failures == [
+        "dummy ring incomplete: group inputs: 1 of 4 positions on the left side hold no dummy unit, "
+        "first at (0.0000, 39.0000) um",
+        "dummy ring incomplete: group inputs: 1 of 6 positions on the top side hold no dummy unit, "
+        "first at (0.0000, 39.0000) um"]
+
+
+def test_ring_dummy_on_wrong_net_is_missing(build):
+    rows = layouts.replaced(layouts.CAP_ARRAY, 5, 1, "W")
+    failures = geometry.check(build(caps(rows), "cap_array"), spec("cap_array"))
+    assert_fails(failures, "dummy ring incomplete")
+    assert "on the right side" in failures[0] and "first at (65.0000, 13.0000) um" in failures[0]
+
+
+@pytest.mark.parametrize("offset, passes", [(5, True), (6, False), (1000, False)])
+def test_units_off_grid_cannot_be_checked(build, offset, passes):
+    # Two neighbouring Cin_p units moved towards each other keep its centroid. No pitch absorbs that,
+    # so the fitted grid misses them by 23/24 of the offset.
+    shifts = {(2, 1): (offset, 0), (3, 1): (-offset, 0)}
+    failures = geometry.check(build(caps(unit_shifts=shifts), "cap_array"), spec("cap_array"))
+    if passes:
+        assert failures == []
+    else:
+        assert failures == ["cannot check: group inputs: units are not on one grid"]
+
+
+def test_different_pitch_in_x_and_y_passes(build):
+    pitch = (13360, 20000)
+    ring = layouts.ring(inner=layouts.cap_frame(layouts.CAP_ARRAY, pitch))
+    gds = build(caps(ring=ring, pitch=pitch), "cap_array")
+    assert geometry.check(gds, spec("cap_array")) == []
+
+
+def test_uneven_row_pitch_cannot_be_checked(build):
+    # four member rows, the upper two and the dummy row above them raised by 1 um
+    rows = ["DDDDDD", "DABBAD", "DBAABD", "DBAABD", "DABBAD", "DDDDDD"]
+    shifts = {(column, row): (0, 1000) for column in range(6) for row in range(3, 6)}
+    gds = build(caps(rows, unit_shifts=shifts), "cap_array")
+    assert geometry.check(gds, spec("cap_array")) == ["cannot check: group inputs: units are not on one grid"]
+
+
+@pytest.mark.parametrize("rows, expected", [
+    (["DDDDDD", "DABBAD", "DDDDDD"], []),
+    (["DABBAD", "DDDDDD"], ["1 of 3 positions on the left side", "1 of 3 positions on the right side",
+                            "6 of 6 positions on the top side"]),
+    (["DABBAD"], ["member units fill one row and no dummy beside it gives the pitch"]),
+], ids=["ring", "no_top_row", "no_dummy_beside"])
+def test_single_row_takes_row_pitch_from_dummies(build, rows, expected):
+    # Cin_p on columns 1 and 4, Cin_n on 2 and 3, rows 20 um apart
+    pitch = (13000, 20000)
+    ring = layouts.ring(inner=layouts.cap_frame(rows, pitch))
+    failures = geometry.check(build(caps(rows, ring=ring, pitch=pitch), "cap_array"), spec("cap_array"))
+    assert len(failures) == len(expected), failures
+    for failure, text in zip(failures, expected):
+        assert failure.split(": ")[0] in ("dummy ring incomplete", "cannot check") and text in failure
+
+
+def test_single_unit_group_has_no_pitch(build):
+    gds = build(caps(["DDD", "DAD", "DDD"]), "cap_array")
+    failures = geometry.check(gds, spec("cap_single"))
+    assert_fails(failures, "cannot check: group inputs: member units take one grid position")
+
+
+@pytest.mark.parametrize("gap", ["tap_gap", "met1_gap"])
+def test_ring_with_gap_around_caps_fails(build, gap):
+    ring = layouts.ring(inner=layouts.cap_frame(layouts.CAP_ARRAY), **{gap: True})
+    gds = build(caps(ring=ring), "cap_array")
+    assert_fails(geometry.check(gds, spec("cap_array")), "ring not closed")
+
+
+def test_ring_beside_caps_fails(build):
+    gds = build(caps(ring=layouts.ring(inner=(80000, -8000, 90000, 47000))), "cap_array")
+    failures = geometry.check(gds, spec("cap_array"))
+    assert failures == ["ring not closed: ring_sub: tap ring does not enclose inputs"]
+
+
+@pytest.mark.parametrize("name, key", [
+    ("cap_no_plates", "missing key 'plates'"), ("cap_plates_type", "key 'plates'"),
+    ("cap_empty_plates", "lists no plate pairs"), ("cap_three_nets", "exactly two net names"),
+    ("cap_pair_type", "exactly two net names"), ("cap_same_net", "names inn twice"),
+    ("cap_no_dummy_net", "missing key 'dummy_net'"), ("cap_dummy_net_type", "key 'dummy_net'")])
+def test_bad_capacitor_entry_fails(build, name, key):
+    failures = geometry.check(build(caps(), "cap_array"), spec(name))
+    assert_fails(failures, "cannot check")
+    assert key in failures[0]
+
+
 # UNREADABLE INPUT
 
 def test_missing_gds_fails(tmp_path):

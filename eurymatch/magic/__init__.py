@@ -1,11 +1,11 @@
-from ..params import CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
-from . import cascode, mirror, pair, pseudo, resistor, ring
+from ..params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from . import caps, cascode, mirror, pair, pseudo, resistor, ring
 from .pair import MEMBERS as PAIR_MEMBERS
 from .pair import placement_rows
 
 WRITERS = {PairSplit: pair.layout, Ring: ring.layout, ResArray: resistor.layout, MirrorDegen: mirror.layout,
            PseudoRes: pseudo.layout, PrBias: pseudo.bias_layout, MirrorCascode: cascode.mirror_layout,
-           CascodeStack: cascode.stack_layout}
+           CascodeStack: cascode.stack_layout, CapArray: caps.layout}
 
 
 def layout(params, name):

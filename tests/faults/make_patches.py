@@ -55,3 +55,21 @@ make("tests/faults/cascode_unmirrored.patch", """Deliberate test bug: the cascod
 row instead of mirroring it (ABCD ABCD in place of ABCD DCBA), so no cascode is centred. The geometry check must catch it.""",
      [(PA, '''        order = mirrored_sequence(tuple(self.members()), 2, self.pattern)''',
           '''        order = list(self.members()) * 2''')])
+CA = "eurymatch/magic/caps.py"
+make("tests/faults/cap_ring_broken.patch", """Deliberate test bug: the capacitor array's substrate ring loses 1 um of its left side, tap,
+contacts and metal1 alike, so the loop is open. The geometry check must catch it.""",
+     [(CA, '''    outer = draw_ring(script, "p", inner)
+''', '''    outer = draw_ring(script, "p", inner)
+    middle = (inner.bottom + inner.top) / 2
+    script.box(inner.left - RING_WIDTH, middle, inner.left, middle + 1.0)
+    script.lines.append("erase")
+''')])
+make("tests/faults/input_net_stub.patch", """Deliberate test bug: the capacitor array gains a metal2 plate 6 um high on the first top net
+(inn), under the bottom row of dummy units and across the array, which adds about a tenth to
+that net's extracted capacitance. The input-capacitance check must catch it.""",
+     [(CA, '''    wiring.draw(content)
+''', '''    stub_y = kit.snap(-pitch_y + channel + PLATE_OVER_Y + half_y)
+    script.paint("m2", content.left, stub_y - 3, content.right, stub_y + 3)
+    wiring.add(order[order.index(params.dummy_net) + 1], stub_y, content.left)
+    wiring.draw(content)
+''')])

@@ -160,3 +160,75 @@ def combine(*parts):
 STACK_FINGERS = [("vss", 150), ("g", 150), ("g", 150), ("vss", 150), ("g", 150),
                  ("g", 150), ("vss", 150), ("g", 150), ("g", 150), ("vss", 150)]
 STACK_NETS = ["s1", "s1", "d1", "s1", "sref", "nref", "g", "s1", "d1", "s1", "s1"]
+
+MET3 = (70, 20)
+MET3_LABEL = (70, 5)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+CAPM = (89, 44)
+
+UNIT_SIDE = 10000
+UNIT_PITCH = 13000
+PLATE_OVER = 500
+TOP_INSIDE = 500
+ARRAY_MARGIN = 2000
+
+# rows listed top first, D a dummy and A and B the two inputs in common centroid
+CAP_ARRAY = ["DDDDDD",
+             "DABBAD",
+             "DBAABD",
+             "DDDDDD"]
+# top and bottom plate nets by letter, W a dummy with its top plate on the wrong net
+CAP_PLATES = {"A": ("inp", "in_p"), "B": ("inn", "in_n"), "D": ("vss", "vss"),
+              "E": ("inn", "out"), "F": ("inp", "fb_p"), "W": ("vdd", "vss")}
+
+# Cf on two plate pairs at the outer columns, Cin in the middle
+FEEDBACK_ARRAY = ["DDDDDD",
+                  "DEAAFD",
+                  "DFAAED",
+                  "DDDDDD"]
+
+
+def cap_array(rows, member_shifts=None, unit_shifts=None, sizes=None, pitch=(UNIT_PITCH, UNIT_PITCH)):
+    """MiM units centred on a grid, one letter per position and a space where none is drawn.
+
+    Column c and row r, counted from the bottom left, sit at (c, r) times the pitch. member_shifts
+    moves every unit of a letter, unit_shifts and sizes (width, height) single positions.
+    """
+    member_shifts = member_shifts or {}
+    unit_shifts = unit_shifts or {}
+    sizes = sizes or {}
+    rects, labels = [], []
+    for index, letters in enumerate(rows):
+        row = len(rows) - 1 - index
+        for column, letter in enumerate(letters):
+            if letter == " ":
+                continue
+            shift_x, shift_y = member_shifts.get(letter, (0, 0))
+            extra_x, extra_y = unit_shifts.get((column, row), (0, 0))
+            x = column * pitch[0] + shift_x + extra_x
+            y = row * pitch[1] + shift_y + extra_y
+            width, height = sizes.get((column, row), (UNIT_SIDE, UNIT_SIDE))
+            left, bottom, right, top = x - width // 2, y - height // 2, x + width // 2, y + height // 2
+            top_net, bottom_net = CAP_PLATES[letter]
+
+            # bottom plate around the capm, top plate inside it
+            rects.append((CAPM, left, bottom, right, top))
+            rects.append((MET3, left - PLATE_OVER, bottom - PLATE_OVER, right + PLATE_OVER, top + PLATE_OVER))
+            rects.append((MET4, left + TOP_INSIDE, bottom + TOP_INSIDE, right - TOP_INSIDE, top - TOP_INSIDE))
+            labels.append((MET4_LABEL, x, y, top_net))
+            labels.append((MET3_LABEL, left - PLATE_OVER // 2, y, bottom_net))
+    return {"rects": rects, "labels": labels}
+
+
+def cap_frame(rows, pitch=(UNIT_PITCH, UNIT_PITCH)):
+    """Inner edge of a guard ring around an array drawn by cap_array."""
+    reach = UNIT_SIDE // 2 + PLATE_OVER + ARRAY_MARGIN
+    return (-reach, -reach, (len(rows[0]) - 1) * pitch[0] + reach, (len(rows) - 1) * pitch[1] + reach)
+
+
+def replaced(rows, column, row, letter):
+    """The array with the letter at column and row, counted from the bottom left, changed."""
+    index = len(rows) - 1 - row
+    letters = rows[index]
+    return rows[:index] + [letters[:column] + letter + letters[column + 1:]] + rows[index + 1:]

@@ -1,0 +1,12 @@
+* cap_array, extracted by Magic
+.subckt cap_array in_n in_p out fb_p inn inp vss
+X0 inn in_n sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X1 inp in_p sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X2 inn out sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X3 inp fb_p sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X4 vss vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+Cw0 inn vss 4e-14
+Cw1 inn inp 2e-15
+Cw2 inp vss 3.8e-14
+Cw3 vss inp 2e-15
+.ends cap_array

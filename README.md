@@ -37,6 +37,8 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | mirror_cascode_half | the same load with half the fingers (2 of each device), one finger per place | in out vcp vdd vss |
 | cascode_stack | NMOS cascodes M5a, M5b, M6a and M6b, 4 fingers of W 4 um, L 1 um each, in one row 5a 5b 6a 6b 6b 6a 5b 5a on the shared gate vcn, 75 nA each | s5a s5b s6a s6b d5a d5b d6a d6b vcn vss |
 | cascode_stack_half | the same stack with half the fingers | s5a s5b s6a s6b d5a d5b d6a d6b vcn vss |
+| cap_array | both input networks in one array of cap_mim_m3_1 units of 10 um by 10 um (about 200 fF): Cin_n (100 units, in_n to inn), Cin_p (100 units, in_p to inp), Cf_n (out to inn) and Cf_p (fb_p to inp) on a 12 by 17 grid, each group point-symmetric about the centre with both Cf units at the centre, two spare units there, one ring of dummy units on vss, substrate ring. The preamplifier ties in_p and fb_p to vss | in_n in_p out fb_p inn inp vss |
+| cap_array_small | Cc of four units of 8.66 um by 8.66 um (about 0.6 pF) on a 2 by 2 grid, with its dummy ring and substrate ring | ccb cca vss |
 | pr_bias | turns ipr (30 NMOS units of W 1 um, L 20 um, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Without its start-up timer | ipr vp vbc vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
@@ -63,6 +65,10 @@ The pseudo-resistors are drawn one column per pair. A column stacks, from the bo
 
 The conductance row is met on the extracted netlist at the three corners. The odd-symmetry row is not (signoff/pending), because the drain junctions of the pseudo-resistor ends rectify at ss, 85 C (design review PRR-5). The circuit and its study, with the cases it still fails, are in study/pseudo_res.
 
+In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.74 pF between in_n and vss, substrate and dummy tracks together). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each row's units take their plates down to metal2 tracks under the row, and every inn or inp track runs between two tracks of vss, so no other signal couples to it, and both start at the array's left edge, so the two nets have the same wiring. The feedback nets out and fb_p take the outermost tracks.
+
+`make input-cap` extracts cap_array with `signoff extract` and runs eurymatch.input_cap on the netlist. It sums the capacitors that extraction adds on inn and on inp, leaves the drawn MiM units out, prints both totals and fails when they differ by more than 5 % of the larger. CI runs it after sign-off.
+
 ## Layout flow
 
 | view | written by | path |
@@ -74,7 +80,7 @@ The conductance row is met on the extracted netlist at the three corners. The od
 
 eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring, pseudo) on a shared core in row.py. eurymatch/rows.py holds the placement of a transistor row (its fingers, dummies and isolation fingers), which the layout and the schematic writer both read. block.py stacks rows into sections, each inside its own tap ring, and places MiM units with their plates taken down to metal2 tracks. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
 
-The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets.
+The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets. A capacitor member is the set of MiM units whose top and bottom plates are on the nets it names, and its centroid is taken over the units' capm. Every capacitor group must also sit inside a complete ring of dummy units, one grid step outside its units on all four sides, with both plates of each dummy on the group's dummy net.
 
 ## Hdl21 view
 
