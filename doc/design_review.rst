@@ -185,7 +185,7 @@ The reader found these budgets closing: the offset (2.8 mV at 3 sigma for the pa
 Review of the pseudo-resistor change
 ------------------------------------
 
-The five cases below come from the review of the plan's pseudo-resistor (PR-1 to PR-5 of the plan's review). Each row gives what study/pseudo_res shows for the circuit in study/pseudo_res/followed.inc, with the command that made the figure (``python3 followed.py DECK`` from that folder, vref 0.45 V). The cell is not laid out yet, and signoff/pending carries it under eurymatch:cell:pseudo_res.
+The five cases below come from the review of the plan's pseudo-resistor (PR-1 to PR-5 of the plan's review). Each row gives what study/pseudo_res shows for the circuit in study/pseudo_res/followed.inc, with the command that made the figure (``python3 followed.py DECK`` from that folder, vref 0.45 V). The cell is now laid out and clean in drc, lvs and pex, and signoff/pending still carries it under eurymatch:cell:pseudo_res for the cases below that stay open.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,12 @@ A reader with no part in the change was given the plan, the specification and th
    * - PRR-4
      - low
      - About 4,700 um2 a pair, most of it the buffer sink X (40 units of W 1 um, L 20 um) and the 1 pF hold capacitor. Four pairs and the rest of the design estimate to about 0.066 mm2, over the plan's 0.06 mm2 and under the 0.1 mm2 stretch row.
-     - Open. A bias line at ten times the unit current would make X four units.
-     - Not covered yet.
+     - Open, and worse in the layout. pseudo_res is 127,860 um2 and pr_bias 12,363 um2 (``signoff run``, figures pseudo_res.area_um2 and pr_bias.area_um2), because each W 1 um row needs its source and drain lanes beside the diffusion, and every section its own tap ring. With cap_array (77,619 um2) the preamplifier cannot meet the 0.1 mm2 stretch row. A bias line at ten times the unit current would make X four units, and wider units would take their tracks over the diffusion.
+     - ``signoff run`` area figures.
+   * - PRR-5
+     - medium
+     - Found on the extracted netlist of the laid-out cell. The drain and source junctions leak at ss, 85 C, and their exponential current makes the pseudo-resistor rectify. The odd symmetry is 4.52 %, 10.10 % and 5.17 % at tt, ss_1v1_85c and ff_1v3_0c against the 5 % row, where the schematic gives 0.9 % to 3.1 %. Part of it comes from the extraction, which puts a node's whole diffusion on one device and so the middle node's junction in one well. With the junctions moved into their own wells ss_1v1_85c still gives 8.39 %.
+     - Open. Two layout changes were tried and not kept (study/pseudo_res/README.rst, Junction leakage in the layout). The output drift that this rectification causes is what the preamplifier must keep under 20 mV, see PRR-1.
+     - ``signoff run``, row pseudo_res_symmetry, and ``python3 study/pseudo_res/junctions.py``. Held in signoff/pending.
 
 The reader found these closing: the gain (39.16 dB with about 0.2 dB of margin), the drift against element, follower and load mismatch (0.1 mV to 0.7 mV), the latch of the Q and C loop (4.6 sigma of margin), the loop's step response (monotonic, about 1.7 ms), recovery from an overload, the timer's release, the bias current against the 0.2 uA row, PSRR through the bias lines, and vref against the 0.49 V input ceiling of MR-1. Its noise figure by the hand formula (0.5 uVrms) did not agree with the study's 0.13 uVrms for that circuit. The present circuit gives 0.87 uVrms, within a factor of 2 of the hand figure.
