@@ -183,21 +183,22 @@ def row_devices(sections, body):
     return lines
 
 
-def mirror_cascode(params: MirrorCascode, name):
-    lines = [_title(name, params), f".subckt {name} in out vcp vdd vss"]
-    lines += row_devices(params.sections(), "vdd")
+def rows_cell(params, name, ports, body):
+    """A cell drawn as rows of members: one line per member, then the off fingers."""
+    lines = [_title(name, params), f".subckt {name} {' '.join(ports)}"]
+    lines += row_devices(params.sections(), body)
     lines += off_devices("", params.sections())
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def mirror_cascode(params: MirrorCascode, name):
+    return rows_cell(params, name, ["in", "out", "vcp", "vdd", "vss"], "vdd")
 
 
 def cascode_stack(params: CascodeStack, name):
-    ports = [f"s{name_}" for name_ in params.names] + [f"d{name_}" for name_ in params.names]
-    lines = [_title(name, params), f".subckt {name} {' '.join(ports)} vcn vss"]
-    lines += row_devices(params.sections(), "vss")
-    lines += off_devices("", params.sections())
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    ports = [f"s{member}" for member in params.names] + [f"d{member}" for member in params.names]
+    return rows_cell(params, name, [*ports, "vcn", "vss"], "vss")
 
 
 def cap_array(params: CapArray, name):

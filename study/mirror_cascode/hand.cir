@@ -1,4 +1,4 @@
-mirror_cascode output resistance by hand from the operating point of M8 and M10
+mirror_cascode output resistance from gm and gds at the operating point of M8 and M10, against a simulated one
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../netlist/mirror_cascode.spice
 .option gmin=1e-15

@@ -43,8 +43,22 @@ Xdvdd 0 vdd sky130_fd_pr__model__parasitic__diode_pd2nw area={4*3086.398} perim=
 * PSEUDO-RESISTOR, for followed_rows.cir
 * The inverting resistor runs from a to b. The other one has both ends on b and
 * carries no current through the deck's meter.
+* The deck's nodesets name the schematic's nodes. ngspice skips a nodeset on a missing
+* node but stops with a syntax error when a parameter value follows it, so the sources
+* below give those names to the matching nets of the cell.
 .subckt pseudo a b vdd vn vp vbc
 Xcells a b b b vdd vn vp vbc pseudo_cell
+Vmid n1 xcells.xcell.n1 0
+Vm1 xp1.m xcells.xcell.n1m 0
+Vw1 xp1.xp xcells.xcell.n1w 0
+Vy1 xp1.y xcells.xcell.n1y 0
+Vg1 xp1.g xcells.xcell.n1g 0
+Vd1 xp1.d xcells.xcell.n1d 0
+Vm2 xp2.m xcells.xcell.n2m 0
+Vw2 xp2.xp xcells.xcell.n2w 0
+Vy2 xp2.y xcells.xcell.n2y 0
+Vg2 xp2.g xcells.xcell.n2g 0
+Vd2 xp2.d xcells.xcell.n2d 0
 .ends
 
 * PR_BIAS, the study's vn is the cell's ipr
