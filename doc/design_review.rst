@@ -257,8 +257,8 @@ A reader with no part in the change was given the plan, the specification and th
      - ``signoff run`` area figures.
    * - PRR-5
      - medium
-     - Found on the extracted netlist of the laid-out cell. The drain and source junctions leak at ss, 85 C, and their exponential current makes the pseudo-resistor rectify. The odd symmetry is 4.52 %, 10.10 % and 5.17 % at tt, ss_1v1_85c and ff_1v3_0c against the 5 % row, where the schematic gives 0.9 % to 3.1 %. Part of it comes from the extraction, which puts a node's whole diffusion on one device and so the middle node's junction in one well. With the junctions moved into their own wells ss_1v1_85c still gives 8.39 %.
-     - Open. Two layout changes were tried and not kept (study/pseudo_res/README.rst, Junction leakage in the layout). The output drift that this rectification causes is what the preamplifier must keep under 20 mV, see PRR-1.
-     - ``signoff run``, row pseudo_res_symmetry, and ``python3 study/pseudo_res/junctions.py``. Held in signoff/pending.
+     - Found on the extracted netlist of the laid-out cell. The odd symmetry is 4.52 %, 10.10 % and 5.17 % at tt, ss_1v1_85c and ff_1v3_0c against the 5 % row. The schematic with the layout's dummies gives 0.29 %, 2.04 % and 4.40 %, and 0.77 % at ff_1v3_0c without the end dummies of the element rows, which leak from the ends into the well. At ss, 85 C the drain and source junctions add the rest. The extraction puts a node's remaining diffusion, taps included, on one device of the node whatever its well, and with every transistor given its own junctions back the figures are 4.81 %, 1.29 % and 5.64 %.
+     - Open. Three changes were tried and not kept (study/pseudo_res/README.rst, Junctions and dummies in the layout). The output drift that this rectification causes is what the preamplifier must keep under 20 mV, see PRR-1.
+     - ``signoff run``, row pseudo_res_symmetry, ``signoff sim ... --schematic`` and ``python3 study/pseudo_res/junctions.py``. Held in signoff/pending.
 
 The reader found these closing: the gain (39.16 dB with about 0.2 dB of margin), the drift against element, follower and load mismatch (0.1 mV to 0.7 mV), the latch of the Q and C loop (4.6 sigma of margin), the loop's step response (monotonic, about 1.7 ms), recovery from an overload, the timer's release, the bias current against the 0.2 uA row, PSRR through the bias lines, and vref against the 0.49 V input ceiling of MR-1. Its noise figure by the hand formula (0.5 uVrms) did not agree with the study's 0.13 uVrms for that circuit. The present circuit gives 0.87 uVrms, within a factor of 2 of the hand figure.

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Odd symmetry of the extracted pseudo-resistor with each node's junctions in their own wells.
+"""Odd symmetry of the extracted pseudo-resistor with each transistor's own junctions.
 
-Magic puts all of a node's diffusion area and perimeter on one device of that node. The middle
-node of a pseudo-resistor (n1, p1) has its diffusions half in one pair's well and half in the
-next, so the extracted netlist models the whole junction in one of them. This script moves each
-well's share onto a device of that well and runs benches/pseudo_res.sp at the three corners.
+Magic puts the rest of a node's diffusion area and perimeter, taps included, on one device of
+that node, whatever well or substrate that device sits in. This script gives every transistor
+its own junctions back and runs benches/pseudo_res.sp at the three corners. With --write it also leaves the
+two cells, so treated, in build/extracted/split with a copy of extracted.inc that includes them,
+for followed.py --circuit.
 """
 import argparse
 import re
@@ -22,61 +23,55 @@ CORNERS = {
     "ff_1v3_0c": (f".lib {ROOT / 'study/corners.lib'} ff_rlow", 0, 1.3),
 }
 FIGURE = re.compile(r"^(conductance_ps|symmetry_pct)\s*=\s*(\S+)", re.M)
-JUNCTION = re.compile(r" (ad|as|pd|ps)=([0-9.eE+-]+)")
+JUNCTION = re.compile(r" (ad|as|pd|ps)=([0-9.eE+-]+[a-zA-Z]*)")
 
 
 def split(text):
-    """The netlist with every node's junction shared among its wells by device width."""
-    lines = text.splitlines()
-    terminals = defaultdict(list)          # node to [(line index, 'd' or 's', body, width)]
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if not line.startswith("X") or "fet" not in line:
-            continue
-        width = float(re.search(r" w=([0-9.eE+-]+)", line)[1])
-        drain, _, source, body = fields[1:5]
-        terminals[drain].append((index, "d", body, width))
-        terminals[source].append((index, "s", body, width))
+    """The netlist with each transistor's own junctions: half of each stripe beside its gate.
 
-    values = {}
-    for index, line in enumerate(lines):
+    The generator's stripes are 0.29 um wide, so a terminal of a finger of width w has
+    0.145 w um2 and w + 0.29 um, the figures Magic gives every device that it does not load
+    with the rest of a node.
+    """
+    lines, moved = [], []
+    for line in text.splitlines():
         if line.startswith("X") and "fet" in line:
-            values[index] = dict((key, float(value)) for key, value in JUNCTION.findall(line))
-
-    moved = []
-    for node, found in terminals.items():
-        wells = {body for _, _, body, _ in found}
-        if len(wells) < 2:
-            continue
-        area = sum(values[index]["a" + side] for index, side, _, _ in found)
-        perimeter = sum(values[index]["p" + side] for index, side, _, _ in found)
-        total_width = sum(width for *_, width in found)
-        for index, side, _, _ in found:
-            values[index]["a" + side] = values[index]["p" + side] = 0.0
-        for well in sorted(wells):
-            share = sum(width for _, _, body, width in found if body == well) / total_width
-            index, side, _, _ = next(item for item in found if item[2] == well)
-            values[index]["a" + side] += share * area
-            values[index]["p" + side] += share * perimeter
-            moved.append((node, well, share * area, share * perimeter))
-
-    for index, found in values.items():
-        lines[index] = JUNCTION.sub(lambda match: f" {match[1]}={found[match[1]]:.6g}", lines[index])
+            width = float(re.search(r" w=([0-9.eE+-]+)", line)[1])
+            own = {"ad": 0.145 * width, "as": 0.145 * width, "pd": width + 0.29, "ps": width + 0.29}
+            found = dict(JUNCTION.findall(line))
+            if any(abs(scale(found[key]) - own[key]) > 1e-6 for key in own):
+                moved.append((line.split()[0], found))
+            line = JUNCTION.sub(lambda match: f" {match[1]}={own[match[1]]:.6g}", line)
+        lines.append(line)
     return "\n".join(lines) + "\n", moved
+
+
+def scale(value):
+    number, suffix = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", value.lower()).groups()
+    return float(number) * {"": 1, "k": 1e3, "m": 1e-3, "u": 1e-6}[suffix]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--extracted", default=str(ROOT / "build/extracted"))
     parser.add_argument("--keep", action="store_true", help="run the netlist as extracted, for comparison")
+    parser.add_argument("--write", action="store_true", help="leave the treated cells in build/extracted/split")
     args = parser.parse_args(argv)
     folder = Path(args.extracted)
     cell = (folder / "pseudo_res.spice").read_text()
     bias = (folder / "pr_bias.spice").read_text()
     if not args.keep:
         cell, moved = split(cell)
-        for node, well, area, perimeter in moved:
-            print(f"{node} in {well}: {area:.3f} um2, {perimeter:.2f} um")
+        bias, moved_bias = split(bias)
+        for device, found in moved + moved_bias:
+            print(f"{device}: {' '.join(f'{key}={value}' for key, value in found.items())} set to its own")
+    if args.write:
+        target = ROOT / "build/extracted/split"
+        target.mkdir(parents=True, exist_ok=True)
+        (target / "pseudo_res.spice").write_text(cell)
+        (target / "pr_bias.spice").write_text(bias)
+        wrapper = (HERE / "extracted.inc").read_text().replace("/extracted/pseudo_res.spice", "/extracted/split/pseudo_res.spice")
+        (target / "extracted.inc").write_text(wrapper.replace("/extracted/pr_bias.spice", "/extracted/split/pr_bias.spice"))
 
     bench = (ROOT / "benches/pseudo_res.sp").read_text().split("\n", 1)[1]
     for corner, (lib, temperature, supply) in CORNERS.items():
