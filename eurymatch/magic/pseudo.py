@@ -44,7 +44,7 @@ def layout(params: PseudoRes, name):
     order = column_order(params)
     count = len(order)
 
-    # one column per pair; columns are drawn in place once their common width is known
+    # one column per pair, at a pitch taken from a trial column
     trial = Script()
     trial_wiring = Wiring(trial)
     sample = order[0]
@@ -59,7 +59,7 @@ def layout(params: PseudoRes, name):
     columns, top = [], 0.0
     for index, (node, first, second) in enumerate(order):
         mirror = index >= count // 2
-        # the column's own x = 0 is its rows' centre; a mirrored column keeps its risers on the outside
+        # x = 0 of a column is the centre of its rows, and a mirrored column has its risers on its left
         centre = index * pitch - extent.left if not mirror else index * pitch + extent.right
         view = script.shifted(centre, mirror)
         wiring = Wiring(view)
