@@ -11,7 +11,6 @@ import argparse
 import re
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -36,7 +35,10 @@ def split(text):
     lines, moved = [], []
     for line in text.splitlines():
         if line.startswith("X") and "fet" in line:
-            width = float(re.search(r" w=([0-9.eE+-]+)", line)[1])
+            found_width = re.search(r" w=([0-9.eE+-]+)", line)
+            if not found_width:
+                raise ValueError(f"no width in {line!r}")
+            width = float(found_width[1])
             own = {"ad": 0.145 * width, "as": 0.145 * width, "pd": width + 0.29, "ps": width + 0.29}
             found = dict(JUNCTION.findall(line))
             if any(abs(scale(found[key]) - own[key]) > 1e-6 for key in own):
@@ -47,8 +49,10 @@ def split(text):
 
 
 def scale(value):
-    number, suffix = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", value.lower()).groups()
-    return float(number) * {"": 1, "k": 1e3, "m": 1e-3, "u": 1e-6}[suffix]
+    found = re.fullmatch(r"([0-9.e+-]+)(k|m|u|)", value.lower())
+    if not found:
+        raise ValueError(f"cannot read the junction figure {value!r}")
+    return float(found[1]) * {"": 1, "k": 1e3, "m": 1e-3, "u": 1e-6}[found[2]]
 
 
 def main(argv=None):
