@@ -42,3 +42,25 @@ def test_scale_refuses_garbled_values(value):
 def test_transistor_without_width_fails():
     with pytest.raises(ValueError, match="no width"):
         junctions.split("X9 a b c d sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 l=10")
+
+
+def test_well_capacitance_to_vss_is_dropped_once():
+    text = "\n".join([
+        "X1 a g m n1w sky130_fd_pr__pfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=10",
+        "X2 y vp vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=20",
+        "C1 n1w vss 4.23e-13",
+        "C2 vss n1w 1e-15",
+        "C3 n1w n1g 1.85e-13",
+        "C4 vdd vss 2e-14",
+    ])
+    kept, wells, dropped = junctions.wells_once(text)
+    assert wells == ["n1w"]
+    assert dropped == pytest.approx(4.24e-13)
+    assert "C3 n1w n1g" in kept and "C4 vdd vss" in kept
+    assert "C1 " not in kept and "C2 " not in kept
+
+
+def test_garbled_capacitor_value_fails():
+    text = "X1 a g m n1w sky130_fd_pr__pfet_01v8_lvt w=1 l=10\nC1 n1w vss 4.2x"
+    with pytest.raises(ValueError, match="cannot read"):
+        junctions.wells_once(text)

@@ -48,6 +48,24 @@ def split(text):
     return "\n".join(lines) + "\n", moved
 
 
+def wells_once(text):
+    """The netlist without Magic's capacitance from each floating n-well to vss.
+
+    The study decks add the kit's n-well diode to every well, and that diode carries the well's
+    capacitance, so Magic's own figure for it would count the well twice.
+    """
+    wells = {line.split()[4] for line in text.splitlines()
+             if line.startswith("X") and "pfet" in line and line.split()[4] != "vdd"}
+    kept, dropped = [], 0.0
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("C") and {fields[1], fields[2]} & wells and "vss" in fields[1:3]:
+            dropped += scale(fields[3])
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n", sorted(wells), dropped
+
+
 def scale(value):
     found = re.fullmatch(r"([0-9.e+-]+)(k|m|u|)", value.lower())
     if not found:
@@ -60,6 +78,8 @@ def main(argv=None):
     parser.add_argument("--extracted", default=str(ROOT / "build/extracted"))
     parser.add_argument("--keep", action="store_true", help="run the netlist as extracted, for comparison")
     parser.add_argument("--write", action="store_true", help="leave the treated cells in build/extracted/split")
+    parser.add_argument("--wells-once", action="store_true",
+                        help="also drop Magic's well capacitance, for decks that add the well diodes")
     args = parser.parse_args(argv)
     folder = Path(args.extracted)
     cell = (folder / "pseudo_res.spice").read_text()
@@ -69,6 +89,9 @@ def main(argv=None):
         bias, moved_bias = split(bias)
         for device, found in moved + moved_bias:
             print(f"{device}: {' '.join(f'{key}={value}' for key, value in found.items())} set to its own")
+    if args.wells_once:
+        cell, wells, dropped = wells_once(cell)
+        print(f"dropped {dropped * 1e15:.1f} fF from {len(wells)} wells to vss")
     if args.write:
         target = ROOT / "build/extracted/split"
         target.mkdir(parents=True, exist_ok=True)
