@@ -238,8 +238,8 @@ A reader with no part in the change was given the plan, the specification and th
    * - PRR-1
      - high
      - The study's devices carry no junction capacitance and its MiM units no bottom plate. About 3 fF from m to ground (the centring capacitors' bottom plates) and 10 fF on g (C's drains and wiring) take the drift at ss, 1.1 V, 0 C from -19.1 mV to -26.0 mV (R/C low) and -23.8 mV (R/C high), and at tt to -19.2 mV.
-     - Open, and worse than found. On the extracted netlists of the laid-out cells, with the measured well diodes, the drift is -123.1 mV to -138.6 mV at all seven points, most of it from junctions that the extraction puts in the wrong well. With each transistor's own junctions it is -31.8 mV to -56.0 mV, with THD at most 0.076 %. The load on the buffer's w and y nodes (about 20 mV) and the larger wells (about 12 mV) carry it, and the capacitance on m does not matter, so the proposed shield would not fix it. A buffer that can drive its load and smaller wells are left.
-     - ``python3 followed.py followed_thd.cir --circuit extracted.inc`` and, after ``python3 junctions.py --write``, with the circuit in build/extracted/split (study/pseudo_res/extracted.rst). Held in signoff/pending under eurymatch:cell:pseudo_res.
+     - Open. On the extracted netlists of the laid-out cells, with each transistor's own junctions and the wells counted once, the drift is -16.9 mV to -33.5 mV at the seven points of the study, past 20 mV at five of them and worst at ss, 1.1 V, 0 C, with THD at most 0.048 %. Variants at tt put it on the load of the buffer's w and y nodes and on the wells, which are larger than the study assumed. The capacitance on m does not matter, so the proposed shield would not fix it. A buffer that can drive its load and smaller wells are left.
+     - ``python3 junctions.py --write --wells-once``, then ``python3 followed.py followed_thd.cir`` with the circuit in build/extracted/split (study/pseudo_res/extracted.rst). Held in signoff/pending under eurymatch:cell:pseudo_res.
    * - PRR-2
      - high
      - At ss, 1.1 V, 0 C the drift passes 20 mV at 438 mVpp (-23.2 mV) and at vref = 0.50 V (-24.2 mV). The buffer's y sits about 0.42 V above m, and its source Y keeps 84 mV at the positive peak. The present circuit shows the same limit as 22 % of odd symmetry at that crossing.

@@ -63,7 +63,7 @@ The two-unit references read low against an exact ratio, by 0.8 % in the sinks a
 
 The pseudo-resistors are drawn one column per pair. A column stacks, from the bottom, four rows of the buffer sink (10 units each), the cascodes, the common-gate devices and the level-shift sink, then in an n-well on vdd the PMOS sources and the five-unit load stack, then the buffer's follower and diode in their own well on y, and the two elements with their 20-unit replica in the elements' well. Each of these sections has its own tap ring, and every dummy is shorted to the stripe beside it, so no dummy joins two nets. The hold and centring MiM units sit above the rows, with the bottom plate (the one with the larger parasitic to the substrate) on the well or on an end of the pair, and the top plate on the gate or on the common source m. The columns run n1 p1 p2 n2, and p2 and n2 are the mirror images of p1 and n1, so the two pseudo-resistors share a centroid on the centre line. The lines vn, vp, vbc, vdd and vss and the middle nodes n1 and p1 run along the bottom on metal4. pr_bias is one column of the same kind, with the PMOS diode's units between the halves of the input diode in every mirror row.
 
-The conductance row is met on the extracted netlist at the three corners. The odd-symmetry row is not. At 400 mVpp the output drifts by 123 mV to 139 mV on the extracted netlists, and by 32 mV to 56 mV with each transistor's own junctions (the extraction puts a node's remaining diffusion on one device, whatever its well), where the schematic drifts by 6 mV to 20 mV (signoff/pending, design review PRR-1 and PRR-5). The circuit and its study, with the cases it still fails, are in study/pseudo_res.
+The conductance row is met on the extracted netlist at the three corners. The odd-symmetry row is not. At 400 mVpp the output drifts by 17 mV to 34 mV on the extracted netlists, once each transistor has its own junctions back and each well's capacitance is counted once, where the schematic drifts by 6 mV to 20 mV (study/pseudo_res/extracted.rst, signoff/pending, design review PRR-1 and PRR-5). The circuit and its study, with the cases it still fails, are in study/pseudo_res.
 
 In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.74 pF between in_n and vss, substrate and dummy tracks together). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each row's units take their plates down to metal2 tracks under the row, and every inn or inp track runs between two tracks of vss, so no other signal couples to it, and both start at the array's left edge, so the two nets have the same wiring. The feedback nets out and fb_p take the outermost tracks.
 
