@@ -238,7 +238,7 @@ A reader with no part in the change was given the plan, the specification and th
    * - PRR-1
      - high
      - The study's devices carry no junction capacitance and its MiM units no bottom plate. About 3 fF from m to ground (the centring capacitors' bottom plates) and 10 fF on g (C's drains and wiring) take the drift at ss, 1.1 V, 0 C from -19.1 mV to -26.0 mV (R/C low) and -23.8 mV (R/C high), and at tt to -19.2 mV.
-     - Open. On the extracted netlists of the laid-out cells, with each transistor's own junctions and the wells counted once, the drift is -16.9 mV to -33.5 mV at the seven points of the study, past 20 mV at five of them and worst at ss, 1.1 V, 0 C, with THD at most 0.048 %. Variants at tt put it on the load of the buffer's w and y nodes and on the wells, which are larger than the study assumed. The capacitance on m does not matter, so the proposed shield would not fix it. A buffer that can drive its load and smaller wells are left.
+     - Open. On the extracted netlists of the laid-out cells, with each transistor's own junctions and the wells counted once, the drift is -16.9 mV to -33.5 mV at the seven points of the study, past 20 mV at five of them and worst at ss, 1.1 V, 0 C, with THD at most 0.048 %. Variants at tt, run while the wells were still counted twice, point at the capacitance on the buffer's w and y nodes and at the wells, which are larger than the study assumed (2886 um2 and 662 um2 a pair against 572 um2 and 20 um2). The capacitance on m does not matter, so the proposed shield would not fix it. A buffer that can drive its load and smaller wells are left.
      - ``python3 junctions.py --write --wells-once``, then ``python3 followed.py followed_thd.cir`` with the circuit in build/extracted/split (study/pseudo_res/extracted.rst). Held in signoff/pending under eurymatch:cell:pseudo_res.
    * - PRR-2
      - high
