@@ -199,7 +199,7 @@ The five cases below come from the review of the plan's pseudo-resistor (PR-1 to
    * - PR-1
      - high
      - Four pairs with their wells tied to m settle at 255 mV instead of 400 mV at tt, because the well's 25 fF holds m still at 1 kHz. The study found that a followed well fails the same way when its follower cannot slew it: with the well at its drawn size the earlier circuits drifted by -202 mV to -290 mV (commit cb73ff4).
-     - A buffer at 1.5 nA holds the elements' well and the replica's source and well on a copy of m, and 72 fF MiM from m to each end keeps m at the pair's midpoint. Drift -6.3 mV to -8.7 mV at the three corners and at ff, 1.1 V, 85 C, and -17.0 mV to -19.8 mV at ss, 1.1 V, 0 C, with THD at most 0.100 % and every well diode in the deck. Still open at ss, 1.1 V, 0 C, see PRR-1 and PRR-2.
+     - A buffer at 1.5 nA holds the elements' well and the replica's source and well on a copy of m, and 72 fF MiM from m to each end keeps m at the pair's midpoint. Drift -6.3 mV to -8.7 mV at the three corners and at ff, 1.1 V, 85 C, and -17.0 mV to -19.8 mV at ss, 1.1 V, 0 C, with THD at most 0.100 % and every well diode in the deck. Open on the laid-out cell, which drifts by -16.9 mV to -33.5 mV, see PRR-1, and at ss, 1.1 V, 0 C, see PRR-2.
      - ``followed.py followed_thd.cir``.
    * - PR-2
      - high
@@ -224,7 +224,7 @@ The five cases below come from the review of the plan's pseudo-resistor (PR-1 to
 
 The centring capacitors add about 18 fF across each pseudo-resistor, in parallel with Cf, and the gain at 1 kHz is 39.19 dB to 39.22 dB at every point of the study, about 0.2 dB above the row's floor.
 
-A reader with no part in the change was given the plan, the specification and the circuit of commit d360726 (the present one before the sink's cascode and the long followers) with its study figures. It ran its own decks, which are not committed. Its findings stand for the present circuit until they are run on it.
+A reader with no part in the change was given the plan, the specification and the circuit of commit d360726 (the present one before the sink's cascode and the long followers) with its study figures. It ran its own decks, which are not committed. Its findings stand for the present circuit until they are run on it. PRR-1 has since been run on the laid-out cell, and PRR-5 was found there, after that review.
 
 .. list-table::
    :header-rows: 1

@@ -57,12 +57,12 @@ current at vdd - 0.3 V, at 1.1 V    -0.37 %      -0.44 %     -0.37 %
 M7's source-drain voltage           217 mV       245 mV      203 mV
 ==================================  ===========  ==========  ==========
 
-The row asks for 20 MOhm. A first-stage gain of 86 at the input pair's 15.2 uS needs 5.7 MOhm at the node, so each side at least 11 MOhm.
+The output current and M7's source-drain voltage are printed by the bench and were read with ``signoff sim signoff/preamp.toml mirror_cascode --corner C``. The row asks for 20 MOhm. A first-stage gain of 86 at the input pair's 15.2 uS needs 5.7 MOhm at the node, so each side at least 11 MOhm.
 
 Cascodes (cascode_stack)
 ------------------------
 
-The first bench draws 75 nA (half a folded branch) out of each source, with the gate at 0.55 V and every drain at 0.38 V, the lowest folded-cascode node of the plan. Each drain current is within 0.03 % of its source current at every corner (the largest at ss_1v1_85c, where the drain junction leaks), against the 5 % limit. The source settles at 193 mV, 225 mV and 187 mV at tt, ss_1v1_85c and ff_1v3_0c for that gate voltage. The OTA's bias must set the gate for the 0.23 V to 0.26 V the sinks need.
+The first bench draws 75 nA (half a folded branch) out of each source, with the gate at 0.55 V and every drain at 0.38 V, the lowest folded-cascode node of the plan. Each drain current is within 0.03 % of its source current at every corner (the largest at ss_1v1_85c, where the drain junction leaks), against the 5 % limit. The source settles at 193 mV, 225 mV and 187 mV at tt, ss_1v1_85c and ff_1v3_0c for that gate voltage (``signoff sim signoff/preamp.toml cascode_stack --corner C``). The OTA's bias must set the gate for the 0.23 V to 0.26 V the sinks need.
 
 The second bench holds every source at 0.25 V and every drain at 0.38 V. Over 40 seeds at tt the sigma of (I5a + I5b - I6a - I6b) over the sum is 1.93 %, against a limit of 3 %. In the OTA a cascode's mismatch moves its branch current only through the sink's output resistance, so this figure guards the layout more than the offset.
 
@@ -80,7 +80,7 @@ Cin/Cf, non-inverting  99.78     99.80       99.75
 
 The limit is 100 within 1 %. Over 40 seeds at tt the relative sigma of the inverting ratio is 0.046 %, against a limit of 0.2 %. Cin_n reads 21.87 pF and Cf_n 217.4 fF at tt on the extracted netlist (``signoff sim signoff/preamp.toml cap_array``). Each unit reads about 217 fF, of which 206 fF is the kit's model of a 10 um unit and 9.8 fF the fringe from the top plate to its own bottom plate, which extraction adds as wiring to every unit alike.
 
-``make input-cap`` reads 1719.9 fF on inn and 1702.6 fF on inp, 1.01 % apart, against 5 %. Of inn's total, 990.6 fF goes to in_n (the top plates' fringe, which belongs to Cin) and 630.3 fF to vss (the dummy tracks beside every inn track and the dummy units). ``signoff extract`` takes about 2 s for cap_array, the largest extraction of the project.
+``make input-cap`` reads 1719.9 fF on inn and 1702.6 fF on inp, 1.01 % apart, against 5 %. Of inn's total, 990.6 fF goes to in_n (the top plates' fringe, which belongs to Cin) and 630.3 fF to vss (the dummy tracks beside every inn track and the dummy units). ``signoff extract signoff/preamp.toml cap_array`` takes about 3 s, the largest extraction of the project.
 
 Hand calculations
 -----------------
@@ -95,7 +95,7 @@ These are meant to catch a factor of 2 or a wrong sense, not to reproduce the la
 
 - Output resistance of the cascode load. (gm10 + gmb10 + gds10 + gds8) / (gds10 gds8) with the operating point at tt (gm10 2.83 uS, gmb10 0.68 uS, gds10 69.6 nS, gds8 40.7 nS) gives 1278 MOhm, against 1271 MOhm simulated on the schematic and 1270 MOhm on the extracted netlist (study/mirror_cascode/hand.cir).
 - Headroom of the cascode load. In weak inversion the cascode M10 can run almost to zero Vsd before the current moves, so the output reaches vdd less M8's Vsd. At ss, 1.1 V, 85 C M8 holds 249 mV, and the current has fallen 1 % with the output 248 mV below vdd. The full Vdsat sum, M8's Vsd plus 4 kT/q for M10, is 373 mV and marks where both devices are saturated (study/mirror_cascode/headroom.cir).
-- Cascode sigma. 5.456 mV um over the 16 um2 of each cascode gives 1.36 mV, and at gm/I of 1/(n kT/q) with n = 1.3 each current varies by 4.1 %, and the sum of four by 2.0 %. The simulation gives 4.1 % for one device and 1.93 % for the sum.
+- Cascode sigma. 5.456 mV um over the 16 um2 of each cascode gives 1.36 mV, and at gm/I of 1/(n kT/q) with n = 1.3 each current varies by 4.1 %, and the sum of four by 2.0 %. The simulation gives 4.1 % for one device (``signoff sim signoff/preamp.toml cascode_stack_match --samples 40``) and 1.93 % for the sum.
 
 - Ratio sigma. The kit's MiM model varies each unit's capacitance by 0.0047 over the square root of its area in um2, 0.046 % for a 10 um unit. Cf is one unit and Cin a hundred, so the ratio varies by 0.046 % times the square root of 1.01, 0.047 %, against 0.046 % simulated.
 - Parasitics of the input nets. Each inn track runs 259 um under 12 rows, 3111 um in all, between two vss tracks at 0.4 um. With the kit's metal2 figures (magic/sky130A.tech, extract section) the sidewall capacitance (50 aF/um at 0.3 um, about 37.5 aF/um at 0.4 um) gives 233 fF to vss, the area capacitance (17.5 aF/um2) 22 fF and the fringe of both edges (37.8 aF/um each, taken unshielded) 235 fF. The 101 metal3 stubs (5.2 um each, 41 aF/um of fringe per edge) add 46 fF, and the riser about 19 fF to the vss riser beside it. The sum, 555 fF, is 12 % under the 630 fF that extraction puts between inn and vss. The hand count leaves out the top plates' fringe over the dummy units.

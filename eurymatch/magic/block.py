@@ -83,6 +83,37 @@ def draw_section(script, wiring, section, bottom):
     return outer
 
 
+def channel(tracks):
+    """Height of a channel of tracks under a line of MiM units, up to their bottom plates."""
+    return TRACK + (tracks - 1) * LANE_PITCH + PAD_TO_TRACK + 2 * PAD_HALF + PAD_SPACE
+
+
+def draw_unit(script, w, l, centre_x, bottom, tracks, top_y, bottom_y):
+    """One MiM unit above a channel of tracks starting at y = bottom, its top plate taken down to
+    the track at top_y and its bottom plate to the one at bottom_y.
+
+    Returns the x of the top-plate and bottom-plate stubs and the unit's top edge.
+    """
+    pad_y = kit.snap(bottom + TRACK + (tracks - 1) * LANE_PITCH + PAD_TO_TRACK + PAD_HALF)
+    centre_y = kit.snap(pad_y + PAD_HALF + PAD_SPACE + PLATE_OVER_Y + l / 2)
+    settings = {"w": w, "l": l, "nx": 1, "ny": 1, "guard": 0}
+    script.place(generator("cap_mim_m3_1", settings), max(w, l) + 5, centre_y, centre_x)
+
+    # bottom plate: metal3 straight down
+    bottom_x = centre_x + w / 2 + BOTTOM_STUB_X
+    script.paint("m3", bottom_x - STUB / 2, bottom_y - TRACK / 2, bottom_x + STUB / 2, centre_y - l / 2)
+    via2(script, bottom_x, bottom_y)
+
+    # top plate: metal4 down past the bottom plate, via3 to a metal3 pad, metal3 down
+    top_x = centre_x - w / 2 + TOP_STUB_X
+    script.paint("m4", top_x - TOP_STUB / 2, pad_y - PAD_HALF, top_x + TOP_STUB / 2,
+                 centre_y - l / 2 + TOP_INSIDE_Y + 0.5)
+    via3(script, top_x, pad_y)
+    script.paint("m3", top_x - STUB / 2, top_y - TRACK / 2, top_x + STUB / 2, pad_y + PAD_HALF)
+    via2(script, top_x, top_y)
+    return top_x, bottom_x, centre_y + l / 2 + PLATE_OVER_Y
+
+
 def draw_caps(script, wiring, caps, bottom):
     """MiM units in one line centred on x = 0, each plate taken down to a track of its net.
 
@@ -94,37 +125,19 @@ def draw_caps(script, wiring, caps, bottom):
             if net not in nets:
                 nets.append(net)
     track_y = {net: kit.snap(bottom + TRACK / 2 + index * LANE_PITCH) for index, net in enumerate(nets)}
-    pad_y = kit.snap(bottom + TRACK + (len(nets) - 1) * LANE_PITCH + PAD_TO_TRACK + PAD_HALF)
-    plate_bottom = pad_y + PAD_HALF + PAD_SPACE
 
     widths = [cap.side + 2 * PLATE_OVER for cap in caps]
     x = -(sum(widths) + CAP_GAP * (len(caps) - 1)) / 2
     lefts = {}
     top = bottom
     for cap, width in zip(caps, widths):
-        half = cap.side / 2
         centre_x = kit.snap(x + width / 2)
-        centre_y = kit.snap(plate_bottom + PLATE_OVER_Y + half)
         x += width + CAP_GAP
-        settings = {"w": cap.side, "l": cap.side, "nx": 1, "ny": 1, "guard": 0}
-        script.place(generator("cap_mim_m3_1", settings), cap.side + 5, centre_y, centre_x)
-
-        # bottom plate: metal3 straight down
-        stub_x = centre_x + half + BOTTOM_STUB_X
-        script.paint("m3", stub_x - STUB / 2, track_y[cap.bottom] - TRACK / 2, stub_x + STUB / 2,
-                     centre_y - half)
-        via2(script, stub_x, track_y[cap.bottom])
-        lefts[cap.bottom] = min(lefts.get(cap.bottom, stub_x), stub_x)
-
-        # top plate: metal4 down past the bottom plate, via3 to a metal3 pad, metal3 down
-        stub_x = centre_x - half + TOP_STUB_X
-        script.paint("m4", stub_x - TOP_STUB / 2, pad_y - PAD_HALF, stub_x + TOP_STUB / 2,
-                     centre_y - half + TOP_INSIDE_Y + 0.5)
-        via3(script, stub_x, pad_y)
-        script.paint("m3", stub_x - STUB / 2, track_y[cap.top] - TRACK / 2, stub_x + STUB / 2, pad_y + PAD_HALF)
-        via2(script, stub_x, track_y[cap.top])
-        lefts[cap.top] = min(lefts.get(cap.top, stub_x), stub_x)
-        top = max(top, centre_y + half + PLATE_OVER_Y)
+        top_x, bottom_x, edge = draw_unit(script, cap.side, cap.side, centre_x, bottom, len(nets),
+                                          track_y[cap.top], track_y[cap.bottom])
+        lefts[cap.bottom] = min(lefts.get(cap.bottom, bottom_x), bottom_x)
+        lefts[cap.top] = min(lefts.get(cap.top, top_x), top_x)
+        top = max(top, edge)
 
     for net in nets:
         wiring.add(net, track_y[net], lefts[net] - PAD_HALF_X)

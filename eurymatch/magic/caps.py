@@ -1,9 +1,8 @@
 from .. import kit
 from ..params import CapArray
 from ..spice import cap_ports
-from .block import (BOTTOM_STUB_X, CAP_GAP, PAD_HALF, PAD_SPACE, PAD_TO_TRACK, PLATE_OVER, PLATE_OVER_Y, STUB,
-                    TOP_INSIDE_Y, TOP_STUB, TOP_STUB_X, via3)
-from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, TRACK, Box, Script, draw_ring, finish, generator, via1, via2
+from .block import CAP_GAP, PLATE_OVER, PLATE_OVER_Y, channel, draw_unit
+from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, TRACK, Box, Script, draw_ring, finish, via1
 from .row import LANE_PITCH, Wiring
 
 ROW_SPACE = 1.5          # bottom plate to the next row's tracks (capm.2b, capm.11)
@@ -40,41 +39,22 @@ def layout(params: CapArray, name):
     dummy = (params.dummy_net, params.dummy_net)
 
     # grid of the array with its dummy ring, ring row and column at index -1 and at rows, columns
-    half_x, half_y = params.w / 2, params.l / 2
     pitch_x = kit.snap(params.w + 2 * PLATE_OVER + CAP_GAP)
-    channel = TRACK + (len(order) - 1) * LANE_PITCH + PAD_TO_TRACK + 2 * PAD_HALF + PAD_SPACE
-    pitch_y = kit.snap(channel + params.l + 2 * PLATE_OVER_Y + ROW_SPACE)
+    pitch_y = kit.snap(channel(len(order)) + params.l + 2 * PLATE_OVER_Y + ROW_SPACE)
     rows, columns = params.rows, params.columns
-    plate_left = -half_x - PLATE_OVER
+    plate_left = -params.w / 2 - PLATE_OVER
 
     # units row by row, from the ring row below the array to the one above it
     for row in range(-1, rows + 1):
         bottom = row * pitch_y
         heights = [kit.snap(bottom + TRACK / 2 + index * LANE_PITCH) for index in range(len(order))]
         track_y = {net: heights[order.index(net)] for net in order}
-        pad_y = kit.snap(bottom + TRACK + (len(order) - 1) * LANE_PITCH + PAD_TO_TRACK + PAD_HALF)
-        centre_y = kit.snap(pad_y + PAD_HALF + PAD_SPACE + PLATE_OVER_Y + half_y)
         used = set()
         for column in range(-1, columns + 1):
             owner = grid.get((row, column))
             top, bottom_net = nets[owner] if owner else dummy
-            centre_x = kit.snap(column * pitch_x)
-            settings = {"w": params.w, "l": params.l, "nx": 1, "ny": 1, "guard": 0}
-            script.place(generator("cap_mim_m3_1", settings), max(params.w, params.l) + 5, centre_y, centre_x)
-
-            # bottom plate: metal3 straight down to its track
-            stub_x = centre_x + half_x + BOTTOM_STUB_X
-            script.paint("m3", stub_x - STUB / 2, track_y[bottom_net] - TRACK / 2, stub_x + STUB / 2,
-                         centre_y - half_y)
-            via2(script, stub_x, track_y[bottom_net])
-
-            # top plate: metal4 down past the bottom plate, via3 to a metal3 pad, metal3 down
-            stub_x = centre_x - half_x + TOP_STUB_X
-            script.paint("m4", stub_x - TOP_STUB / 2, pad_y - PAD_HALF, stub_x + TOP_STUB / 2,
-                         centre_y - half_y + TOP_INSIDE_Y + 0.5)
-            via3(script, stub_x, pad_y)
-            script.paint("m3", stub_x - STUB / 2, track_y[top] - TRACK / 2, stub_x + STUB / 2, pad_y + PAD_HALF)
-            via2(script, stub_x, track_y[top])
+            draw_unit(script, params.w, params.l, kit.snap(column * pitch_x), bottom, len(order),
+                      track_y[top], track_y[bottom_net])
             used |= {top, bottom_net}
 
         # every track of a row starts at the array's left edge, so both top nets see the same length

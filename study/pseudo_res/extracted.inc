@@ -14,7 +14,9 @@
 *
 * Areas (um2) and perimeters (um) are those of the n-well polygons (64/20) in
 * build/gds/pseudo_res.gds. extracted_wells.py traces each well through its taps to the
-* met3 and met4 labels in klayout and prints the figures.
+* met3 and met4 labels in klayout and prints the figures. Magic's netlist already holds each
+* well's capacitance to vss, so a deck with these diodes counts it twice. junctions.py
+* --wells-once writes a copy of the cell without Magic's figure.
 .subckt pseudo_cell out inn ref inp vdd vn vp vbc
 Xcell out inn ref inp vn vp vbc vdd 0 pseudo_res
 

@@ -68,7 +68,7 @@ make("tests/faults/input_net_stub.patch", """Deliberate test bug: the capacitor 
 (inn), under the bottom row of dummy units and across the array, which adds about a tenth to
 that net's extracted capacitance. The input-capacitance check must catch it.""",
      [(CA, '''    wiring.draw(content)
-''', '''    stub_y = kit.snap(-pitch_y + channel + PLATE_OVER_Y + half_y)
+''', '''    stub_y = kit.snap(-pitch_y + channel(len(order)) + PLATE_OVER_Y + params.l / 2)
     script.paint("m2", content.left, stub_y - 3, content.right, stub_y + 3)
     wiring.add(order[order.index(params.dummy_net) + 1], stub_y, content.left)
     wiring.draw(content)
