@@ -5,7 +5,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail \
 	pseudo_res pr_bias mirror_cascode mirror_cascode_half cascode_stack cascode_stack_half cap_array cap_array_small
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+# cells with a schematic and no layout yet
+SCHEMATICS := bias ota
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard eurymatch/*.py eurymatch/magic/*.py)
 
@@ -53,7 +55,7 @@ $(VENV)-hdl21/.done: requirements-hdl21.txt
 	touch $@
 
 hdl21: $(VENV)-hdl21/.done
-	$(VENV)-hdl21/bin/python -m eurymatch.hdl21_view build/hdl21 $(CELLS)
+	$(VENV)-hdl21/bin/python -m eurymatch.hdl21_view build/hdl21 $(CELLS) $(SCHEMATICS)
 
 test: setup
 	$(PY) -m pytest -q tests

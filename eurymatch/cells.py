@@ -1,4 +1,5 @@
-from .params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import (Bias, CapArray, CascodeStack, MirrorCascode, MirrorDegen, Ota, PairSplit, PrBias, PseudoRes,
+                     ResArray, Ring)
 
 CELLS = {
     "pair_split": PairSplit(w=10, l=2, fingers=8, pattern="common_centroid_2d", dummies=3),
@@ -25,4 +26,6 @@ CELLS = {
                                                           ("Cf_n", "inn", "out", 1), ("Cf_p", "inp", "fb_p", 1)),
                           centre=("Cf_n", "Cf_p")),
     "cap_array_small": CapArray(w=8.66, l=8.66, columns=2, groups=(("Cc", "cca", "ccb", 4),)),
+    "bias": Bias(),
+    "ota": Ota(),
 }

@@ -5,9 +5,10 @@ from pathlib import Path
 import hdl21 as h
 import sky130_hdl21 as sky130
 
-from . import kit
+from . import kit, spice
 from .cells import CELLS
-from .params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import (Bias, CapArray, CascodeStack, MirrorCascode, MirrorDegen, Ota, PairSplit, PrBias, PseudoRes,
+                     ResArray, Ring)
 from .rows import Member, Row
 
 KIT_MOS = {module.name: module for module in sky130.xtors.values()}
@@ -24,10 +25,11 @@ class MimParams:
     w = h.Param(dtype=h.Scalar, desc="Width in um")
     l = h.Param(dtype=h.Scalar, desc="Length in um")
     m = h.Param(dtype=int, desc="Units in parallel", default=1)
+    mult = h.Param(dtype=int, desc="Units in the kit's mismatch term, equal to m", default=1)
 
 
-# sky130-hdl21 has cap_mim_m3_1, but its parameters carry mf and no m. The kit reads mf only in
-# its mismatch term, so units in parallel need the instance multiplier m, as the plain writer uses.
+# sky130-hdl21 has cap_mim_m3_1, but its parameters carry mf and no m. Units in parallel need the
+# instance multiplier m, and the kit's mismatch term reads mult, so both are written as in the plain writer.
 MIM = h.ExternalModule(
     domain="eurymatch",
     name=kit.model_name("cap_mim_m3_1"),
@@ -63,7 +65,7 @@ class Circuit:
 
     def mos(self, name, device, w, l, drain, gate, source, body, m=1):
         module = KIT_MOS[kit.model_name(device)]
-        params = sky130.MosParams(w=w, l=l, m=m, **DIFFUSION)
+        params = sky130.MosParams(w=w, l=l, m=m, mult=m, **DIFFUSION)
         self._add(name, module(params)(d=self.net(drain), g=self.net(gate), s=self.net(source), b=self.net(body)))
 
     def resistor(self, name, w, l, first, second, body):
@@ -72,12 +74,22 @@ class Circuit:
         self._add(name, module(params)(p=self.net(first), n=self.net(second), b=self.net(body)))
 
     def mim(self, name, w, l, top, bottom, m=1):
-        self._add(name, MIM(MimParams(w=w, l=l, m=m))(c0=self.net(top), c1=self.net(bottom)))
+        self._add(name, MIM(MimParams(w=w, l=l, m=m, mult=m))(c0=self.net(top), c1=self.net(bottom)))
+
+    def cell(self, name, module, connections):
+        """An instance of another cell's module, connections mapping its ports to nets here."""
+        self._add(name, module(**{port: self.net(net) for port, net in connections.items()}))
 
     def chain(self, name, first, second, count, body, w, l):
         nets = [first] + [f"{name}_node{index}" for index in range(1, count)] + [second]
         for index in range(count):
             self.resistor(f"{name}_{index + 1}", w, l, nets[index], nets[index + 1], body)
+
+    def stack(self, name, drain, gate, source, body, device, w, l, series, units):
+        """units stacks in parallel, each series devices from source up to drain, one instance per step."""
+        nets = [source] + [f"{name}_node{step}" for step in range(1, series)] + [drain]
+        for step in range(1, series + 1):
+            self.mos(f"{name}_{step}", device, w, l, nets[step], gate, nets[step - 1], body, m=units)
 
     def resistor_dummies(self, count, net, w, l):
         for index in range(count):
@@ -251,7 +263,70 @@ def cap_array(params: CapArray, name):
     return circuit.module
 
 
-BUILDERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
+def bias(params: Bias, name):
+    circuit = Circuit(name, ["gsink", "gtail", "vcn", "vcp", "vload", "vref", "ipr", "vdd", "vss"])
+    nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    punit = (pfet, params.p_w, params.p_l, params.p_series)
+    nunit = (nfet, params.n_w, params.n_l, params.n_series)
+
+    # core
+    circuit.mos("MN1", params.device, params.w, params.l, "vbn", "vbn", "vss", "vss", m=params.core)
+    circuit.mos("MN2", nfet, params.pair_w, params.pair_l, "vbp", "vbn", "nr", "vss", m=params.pair)
+    circuit.chain("RCORE", "nr", "vss", params.res_segments, "vss", params.res_w, params.res_l)
+    circuit.stack("MP3", "vbn", "vbp", "vdd", "vdd", *punit, params.branch)
+    circuit.stack("MP4", "vbp", "vbp", "vdd", "vdd", *punit, params.branch)
+
+    # start-up diodes
+    diodes = ["vbp", *(f"start{step}" for step in range(1, params.startup)), "vbn"]
+    for step, (high, low) in enumerate(zip(diodes, diodes[1:]), start=1):
+        circuit.mos(f"MSTART{step}", nfet, params.startup_w, params.startup_l, high, high, low, "vss")
+
+    # vref
+    circuit.stack("MPREF", "vref", "vbp", "vdd", "vdd", *punit, params.vref)
+    circuit.mos("MNREF", nfet, params.vref_w, params.vref_l, "vref", "vref", "nr", "vss")
+
+    # references and the NMOS line
+    circuit.stack("MPSINK", "gsink", "vbp", "vdd", "vdd", *punit, params.sink)
+    circuit.stack("MPLINE", "nline", "vbp", "vdd", "vdd", *punit, params.line)
+    circuit.stack("MNLINE", "nline", "nline", "vss", "vss", *nunit, params.line)
+    circuit.stack("MNTAIL", "gtail", "nline", "vss", "vss", *nunit, params.tail)
+    circuit.stack("MNCASCODE", "vcp", "nline", "vss", "vss", *nunit, params.cascode)
+    circuit.stack("MNLOAD", "vload", "nline", "vss", "vss", *nunit, params.load)
+    circuit.mos("MPLOAD", pfet, params.load_w, params.load_l, "vload", "vload", "vdd", "vdd")
+
+    # cascode gate
+    circuit.stack("MPVCN", "vcn", "vbp", "vdd", "vdd", *punit, params.vcn)
+    circuit.mos("MNREPLICA", nfet, params.replica_w, params.replica_l, "vcn", "vcn", "vshift", "vss")
+    circuit.mos("MNSHIFT", nfet, params.shift_w, params.shift_l, "vshift", "vshift", "vss", "vss")
+
+    # ipr
+    circuit.stack("MPIPR", "ipr", "vbp", "vdd", "vdd", pfet, params.p_w, params.p_l,
+                  params.p_series * params.ipr_series, 1)
+    return circuit.module
+
+
+def ota(params: Ota, name):
+    circuit = Circuit(name, ["inp", "inn", "out", "vref", "ipr", "vdd", "vss"])
+    children = spice.ota_children(params)
+    built = {}
+
+    # first stage and bias, one module per cell
+    for role, cell, child, order in children:
+        if cell not in built:
+            built[cell] = module(child, cell)
+        # the role tail is also a net, and Hdl21 keeps one namespace for both
+        circuit.cell(role.upper(), built[cell], {port: spice.OTA_NETS[role][port] for port in order})
+
+    # second stage and its nulling resistor
+    reference = next(child for role, _, child, _ in children if role == "bias")
+    circuit.mos("M11", "nfet_01v8_lvt", params.stage_w, params.stage_l, "out", "x", "vss", "vss")
+    circuit.mos("M12", "pfet_01v8_lvt", reference.load_w, reference.load_l, "out", "vload", "vdd", "vdd",
+                m=params.stage_load)
+    circuit.chain("RZ", "x", "xz", params.rz_segments, "vss", params.rz_w, params.rz_l)
+    return circuit.module
+
+
+BUILDERS = {Bias: bias, Ota: ota, PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
             PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack,
             CapArray: cap_array}
 

@@ -1,7 +1,14 @@
 from collections import Counter
 
 from . import kit
-from .params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
+from .params import (Bias, CapArray, CascodeStack, MirrorCascode, MirrorDegen, Ota, PairSplit, PrBias, PseudoRes,
+                     ResArray, Ring)
+
+
+def _many(count):
+    """Units in parallel. The kit scales each device's mismatch by mult, and ngspice's m alone would give
+    all of them one unit's draw, so both are written."""
+    return f"m={count} mult={count}"
 
 
 def _title(name, params):
@@ -14,12 +21,12 @@ def pair_split(params: PairSplit, name):
     lines = [
         _title(name, params),
         f".subckt {name} inp inn d1a d1b d2a d2b tail nw vss",
-        f"XM1a d1a inp tail nw {params.model} {size} m={params.fingers}",
-        f"XM1b d1b inp tail nw {params.model} {size} m={params.fingers}",
-        f"XM2a d2a inn tail nw {params.model} {size} m={params.fingers}",
-        f"XM2b d2b inn tail nw {params.model} {size} m={params.fingers}",
+        f"XM1a d1a inp tail nw {params.model} {size} {_many(params.fingers)}",
+        f"XM1b d1b inp tail nw {params.model} {size} {_many(params.fingers)}",
+        f"XM2a d2a inn tail nw {params.model} {size} {_many(params.fingers)}",
+        f"XM2b d2b inn tail nw {params.model} {size} {_many(params.fingers)}",
         # end dummies: off, with source and drain on the tail
-        f"XDUMMY tail nw tail nw {params.model} {size} m={2 * rows * params.dummies}",
+        f"XDUMMY tail nw tail nw {params.model} {size} {_many(2 * rows * params.dummies)}",
         f".ends {name}",
     ]
     return "\n".join(lines) + "\n"
@@ -65,9 +72,9 @@ def mirror_degen(params: MirrorDegen, name):
     # devices, the reference as a stack of units from sref up to g
     stack = params.reference_nets()
     for index, (low, high) in enumerate(zip(stack, stack[1:])):
-        lines.append(f"XMref{index + 1} {high} g {low} {rail} {mos} m=1")
+        lines.append(f"XMref{index + 1} {high} g {low} {rail} {mos} {_many(1)}")
     for net in params.outputs:
-        lines.append(f"X{params.device_name(net)} {net} g {params.source(net)} {rail} {mos} m={params.units}")
+        lines.append(f"X{params.device_name(net)} {net} g {params.source(net)} {rail} {mos} {_many(params.units)}")
 
     # an off finger wherever two neighbouring placements would share a stripe on different nets
     breaks, last = Counter(), None
@@ -77,11 +84,11 @@ def mirror_degen(params: MirrorDegen, name):
             breaks[tuple(sorted((last, source)))] += 1
         last = drain if net == "g" or fingers % 2 else source
     for index, ((left, right), count) in enumerate(sorted(breaks.items())):
-        lines.append(f"XISO{index + 1} {left} {rail} {right} {rail} {mos} m={count}")
+        lines.append(f"XISO{index + 1} {left} {rail} {right} {rail} {mos} {_many(count)}")
 
     # end dummies, shorted to the stripe they stand beside
     first_source = params.source(params.placements()[0][0])
-    lines.append(f"XDUMMY {first_source} {rail} {first_source} {rail} {mos} m={2 * params.dummies}")
+    lines.append(f"XDUMMY {first_source} {rail} {first_source} {rail} {mos} {_many(2 * params.dummies)}")
 
     # degeneration
     lines += chain("Rref", "sref", rail, params.ratio * params.res_segments, rail, res_model, params.res_l)
@@ -101,7 +108,7 @@ def off_devices(tag, sections):
         for row in section.rows:
             for left, right in row.off_fingers():
                 found[(tuple(sorted((left, right))), rail, _mos(row.device, row.w, row.l))] += 1
-    return [f"X{tag}OFF{index + 1} {left} {rail} {right} {rail} {model} m={count}"
+    return [f"X{tag}OFF{index + 1} {left} {rail} {right} {rail} {model} {_many(count)}"
             for index, (((left, right), rail, model), count) in enumerate(sorted(found.items()))]
 
 
@@ -123,14 +130,14 @@ def pseudo_res(params: PseudoRes, name):
             lines += [
                 f"{tag}E1 {a} {g} {m} {well} {element}",
                 f"{tag}E2 {b} {g} {m} {well} {element}",
-                f"{tag}REPLICA {d} {g} {well} {well} {element} m={params.replica}",
+                f"{tag}REPLICA {d} {g} {well} {well} {element} {_many(params.replica)}",
                 f"{tag}FOLLOW vss {m} {y} {y} {follow}",
                 f"{tag}COPY {well} {well} {y} {y} {follow}",
-                f"{tag}SOURCE {y} vp vdd vdd {psource} m={params.source}",
-                f"{tag}BUFFER {cascode} vn vss vss {nsource} m={params.buffer}",
-                f"{tag}CASCODE {well} vbc {cascode} vss {gate} m={params.buffer}",
-                f"{tag}SINK {d} vn vss vss {nsource} m={params.sink}",
-                f"{tag}COMMON {g} vbc {d} vss {gate} m={params.common}",
+                f"{tag}SOURCE {y} vp vdd vdd {psource} {_many(params.source)}",
+                f"{tag}BUFFER {cascode} vn vss vss {nsource} {_many(params.buffer)}",
+                f"{tag}CASCODE {well} vbc {cascode} vss {gate} {_many(params.buffer)}",
+                f"{tag}SINK {d} vn vss vss {nsource} {_many(params.sink)}",
+                f"{tag}COMMON {g} vbc {d} vss {gate} {_many(params.common)}",
             ]
             stack = [f"{node}l{step}" for step in range(1, params.load)]
             for step, (top, bottom) in enumerate(zip(["vdd"] + stack, stack + [g]), start=1):
@@ -139,7 +146,7 @@ def pseudo_res(params: PseudoRes, name):
             lines += [
                 f"{tag}CENTREA {m} {a} {centre}",
                 f"{tag}CENTREB {m} {b} {centre}",
-                f"{tag}HOLD {g} {well} {hold} m={params.hold}",
+                f"{tag}HOLD {g} {well} {hold} {_many(params.hold)}",
             ]
             lines += off_devices(node.upper(), params.pair_sections(node, a, b))
     lines.append(f".ends {name}")
@@ -153,8 +160,8 @@ def pr_bias(params: PrBias, name):
     lines = [
         _title(name, params),
         f".subckt {name} ipr vp vbc vdd vss",
-        f"XIPR ipr ipr vss vss {nunit} m={params.ratio}",
-        f"XVPN vp ipr vss vss {nunit} m={params.pdiode}",
+        f"XIPR ipr ipr vss vss {nunit} {_many(params.ratio)}",
+        f"XVPN vp ipr vss vss {nunit} {_many(params.pdiode)}",
         f"XVP vp vp vdd vdd {punit}",
         f"XVBCP vbc vp vdd vdd {punit}",
     ]
@@ -179,7 +186,7 @@ def row_devices(sections, body):
                 if member.through:
                     raise ValueError(f"{name}: a series member has no single device line")
                 lines.append(f"X{name} {member.drain} {member.gate} {member.source} {body} "
-                             f"{_mos(row.device, row.w, row.l)} m={count}")
+                             f"{_mos(row.device, row.w, row.l)} {_many(count)}")
     return lines
 
 
@@ -205,10 +212,10 @@ def cap_array(params: CapArray, name):
     unit = f"{kit.model_name('cap_mim_m3_1')} W={params.w:g} L={params.l:g}"
     lines = [_title(name, params), f".subckt {name} {' '.join(cap_ports(params))}"]
     for group, top, bottom, units in params.groups:
-        lines.append(f"X{group} {top} {bottom} {unit} m={units}")
+        lines.append(f"X{group} {top} {bottom} {unit} {_many(units)}")
     dummies = sum(1 for owner in params.placement().values() if owner is None)
     dummies += 2 * (params.rows + params.columns) + 4
-    lines.append(f"XDUMMY {params.dummy_net} {params.dummy_net} {unit} m={dummies}")
+    lines.append(f"XDUMMY {params.dummy_net} {params.dummy_net} {unit} {_many(dummies)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -223,7 +230,119 @@ def cap_ports(params: CapArray):
     return ports + [params.dummy_net]
 
 
-WRITERS = {PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
+def stack(name, drain, gate, source, body, device, w, l, series, units):
+    """units stacks in parallel, each series devices in series, written as one line per series step."""
+    nets = [source] + [f"{name}_{step}" for step in range(1, series)] + [drain]
+    return [f"X{name}_{step} {nets[step]} {gate} {nets[step - 1]} {body} {_mos(device, w, l)} {_many(units)}"
+            for step in range(1, series + 1)]
+
+
+def bias(params: Bias, name):
+    nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    punit = (pfet, params.p_w, params.p_l, params.p_series)
+    nunit = (nfet, params.n_w, params.n_l, params.n_series)
+    res_model = kit.model_name("res_xhigh_po", params.res_w)
+    lines = [_title(name, params), f".subckt {name} gsink gtail vcn vcp vload vref ipr vdd vss"]
+
+    # core
+    lines.append(f"XMN1 vbn vbn vss vss {_mos(params.device, params.w, params.l)} {_many(params.core)}")
+    lines.append(f"XMN2 vbp vbn nr vss {_mos(nfet, params.pair_w, params.pair_l)} {_many(params.pair)}")
+    lines += chain("RCORE", "nr", "vss", params.res_segments, "vss", res_model, params.res_l)
+    lines += stack("MP3", "vbn", "vbp", "vdd", "vdd", *punit, params.branch)
+    lines += stack("MP4", "vbp", "vbp", "vdd", "vdd", *punit, params.branch)
+
+    # start-up, diodes that conduct only while vbp sits near vdd and vbn near vss
+    diodes = ["vbp"] + [f"start{step}" for step in range(1, params.startup)] + ["vbn"]
+    startup = _mos(nfet, params.startup_w, params.startup_l)
+    lines += [f"XMSTART{step} {high} {high} {low} vss {startup} {_many(1)}"
+              for step, (high, low) in enumerate(zip(diodes, diodes[1:]), start=1)]
+
+    # vref, a diode on the core resistor
+    lines += stack("MPREF", "vref", "vbp", "vdd", "vdd", *punit, params.vref)
+    lines.append(f"XMNREF vref vref nr vss {_mos(nfet, params.vref_w, params.vref_l)} {_many(1)}")
+
+    # references and the NMOS line
+    lines += stack("MPSINK", "gsink", "vbp", "vdd", "vdd", *punit, params.sink)
+    lines += stack("MPLINE", "nline", "vbp", "vdd", "vdd", *punit, params.line)
+    lines += stack("MNLINE", "nline", "nline", "vss", "vss", *nunit, params.line)
+    lines += stack("MNTAIL", "gtail", "nline", "vss", "vss", *nunit, params.tail)
+    lines += stack("MNCASCODE", "vcp", "nline", "vss", "vss", *nunit, params.cascode)
+    lines += stack("MNLOAD", "vload", "nline", "vss", "vss", *nunit, params.load)
+    lines.append(f"XMPLOAD vload vload vdd vdd {_mos(pfet, params.load_w, params.load_l)} {_many(1)}")
+
+    # cascode gate, a cascode finger over a level shift
+    lines += stack("MPVCN", "vcn", "vbp", "vdd", "vdd", *punit, params.vcn)
+    lines.append(f"XMNREPLICA vcn vcn vshift vss {_mos(nfet, params.replica_w, params.replica_l)} {_many(1)}")
+    lines.append(f"XMNSHIFT vshift vshift vss vss {_mos(nfet, params.shift_w, params.shift_l)} {_many(1)}")
+
+    # ipr, units in series
+    lines += stack("MPIPR", "ipr", "vbp", "vdd", "vdd", pfet, params.p_w, params.p_l,
+                   params.p_series * params.ipr_series, 1)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+OTA_NETS = {
+    "pair": {"inp": "inp", "inn": "inn", "d1a": "d1a", "d1b": "d1b", "d2a": "d2a", "d2b": "d2b", "tail": "tail",
+             "nw": "tail", "vss": "vss"},
+    "sinks": {"g": "gsink", "d3a": "d1a", "d3b": "d1b", "d4a": "d2a", "d4b": "d2b", "vss": "vss"},
+    "tail": {"g": "gtail", "tail": "tail", "vdd": "vdd", "vss": "vss"},
+    "cascodes": {"s5a": "d1a", "s5b": "d1b", "s6a": "d2a", "s6b": "d2b", "d5a": "x", "d5b": "x", "d6a": "y",
+                 "d6b": "y", "vcn": "vcn", "vss": "vss"},
+    "load": {"in": "y", "out": "x", "vcp": "vcp", "vdd": "vdd", "vss": "vss"},
+    "compensation": {"ccb": "out", "cca": "xz", "vss": "vss"},
+    "bias": {net: net for net in ("gsink", "gtail", "vcn", "vcp", "vload", "vref", "ipr", "vdd", "vss")},
+}
+OTA_KINDS = {"pair": PairSplit, "sinks": MirrorDegen, "tail": MirrorDegen, "cascodes": CascodeStack,
+             "load": MirrorCascode, "compensation": CapArray, "bias": Bias}
+
+
+def ports(text, name):
+    """Ports of subcircuit name in a netlist."""
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == name:
+            return tokens[2:]
+    raise ValueError(f"no subcircuit {name}")
+
+
+def ota_children(params: Ota):
+    """(role, cell name, parameter object, ports in order) of every child, checked against the cells."""
+    from .cells import CELLS
+
+    children = []
+    for role in params.CHILDREN:
+        cell = getattr(params, role)
+        child = CELLS.get(cell)
+        if child is None:
+            raise ValueError(f"{role}: {cell} is not a cell of eurymatch.cells")
+        if type(child) is not OTA_KINDS[role]:
+            raise ValueError(f"{role}: {cell} is a {type(child).__name__}, not a {OTA_KINDS[role].__name__}")
+        order = ports(netlist(child, cell), cell)
+        if sorted(order) != sorted(OTA_NETS[role]):
+            raise ValueError(f"{role}: {cell} has ports {' '.join(order)}, which the OTA does not connect")
+        children.append((role, cell, child, order))
+    return children
+
+
+def ota(params: Ota, name):
+    children = ota_children(params)
+    load = dict((role, child) for role, _, child, _ in children)["bias"]
+    lines = [_title(name, params), f".subckt {name} inp inn out vref ipr vdd vss"]
+    for role, cell, _, order in children:
+        lines.append(f"X{role} {' '.join(OTA_NETS[role][port] for port in order)} {cell}")
+
+    # second stage and its nulling resistor
+    lines.append(f"XM11 out x vss vss {_mos('nfet_01v8_lvt', params.stage_w, params.stage_l)} {_many(1)}")
+    lines.append(f"XM12 out vload vdd vdd {_mos('pfet_01v8_lvt', load.load_w, load.load_l)} "
+                 f"{_many(params.stage_load)}")
+    lines += chain("RZ", "x", "xz", params.rz_segments, "vss", kit.model_name("res_xhigh_po", params.rz_w),
+                   params.rz_l)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+WRITERS = {Bias: bias, Ota: ota, PairSplit: pair_split, Ring: ring, ResArray: res_array, MirrorDegen: mirror_degen,
            PseudoRes: pseudo_res, PrBias: pr_bias, MirrorCascode: mirror_cascode, CascodeStack: cascode_stack,
            CapArray: cap_array}
 

@@ -44,10 +44,10 @@ def test_inputs_are_interleaved():
 def test_netlist_counts_units_and_dummies():
     lines = spice.netlist(CELLS["cap_array"], "cap_array").splitlines()
     assert lines[1] == ".subckt cap_array in_n in_p out fb_p inn inp vss"
-    assert "XCin_n inn in_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100" in lines
-    assert "XCf_p inp fb_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1" in lines
+    assert "XCin_n inn in_n sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=100 mult=100" in lines
+    assert "XCf_p inp fb_p sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1 mult=1" in lines
     # 14 by 19 places with the ring, less the 202 units
-    assert "XDUMMY vss vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=64" in lines
+    assert "XDUMMY vss vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=64 mult=64" in lines
 
 
 def test_top_nets_run_between_dummy_tracks():

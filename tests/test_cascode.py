@@ -1,8 +1,13 @@
+import re
+
 import pytest
 
 from eurymatch import spice
 from eurymatch.cells import CELLS
 from eurymatch.params import CascodeStack, MirrorCascode
+
+# units in parallel, which the writer gives as m and again as mult
+UNITS = re.compile(r" m=(\d+) mult=\1$")
 
 
 def fingers(row):
@@ -23,10 +28,10 @@ def test_load_rows_are_mirrored():
 def test_load_netlist_ties_the_mirror():
     lines = spice.netlist(CELLS["mirror_cascode"], "mirror_cascode").splitlines()
     assert lines[1] == ".subckt mirror_cascode in out vcp vdd vss"
-    assert "XM7 s7 in vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 m=4" in lines
-    assert "XM9 in vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=4" in lines
-    assert "XM10 out vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=4" in lines
-    assert "XM13 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12 m=1" in lines
+    assert "XM7 s7 in vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=4 m=4 mult=4" in lines
+    assert "XM9 in vcp s7 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=4 mult=4" in lines
+    assert "XM10 out vcp s8 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=1 m=4 mult=4" in lines
+    assert "XM13 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12 m=1 mult=1" in lines
 
 
 def test_half_size_has_half_the_fingers():
@@ -47,9 +52,9 @@ def test_stack_netlist_counts_the_isolation_fingers():
     # 5a 5b 6a 6b 6b 6a 5b 5a: a finger between every two neighbours on different sources
     lines = spice.netlist(CELLS["cascode_stack"], "cascode_stack").splitlines()
     off = [line for line in lines if line.startswith("XOFF")]
-    isolation = sum(int(line.rsplit("m=", 1)[1]) for line in off if line.split()[1] != line.split()[3])
+    isolation = sum(int(UNITS.search(line).group(1)) for line in off if line.split()[1] != line.split()[3])
     assert isolation == 6
-    assert "XM5a d5a vcn s5a vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 m=4" in lines
+    assert "XM5a d5a vcn s5a vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 m=4 mult=4" in lines
 
 
 @pytest.mark.parametrize("field, fields", [

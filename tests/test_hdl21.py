@@ -53,9 +53,12 @@ def nanometres(text):
 
 
 def multiplier(params):
-    value = number(params.get("m", "1")) * number(params.get("mult", "1"))
+    """Units in parallel. mult only sizes the kit's mismatch term, so it must equal m."""
+    value = number(params.get("m", "1"))
     if value < 1 or value != int(value):
-        raise NetlistError(f"m={params.get('m')} mult={params.get('mult')} is not a whole count")
+        raise NetlistError(f"m={params.get('m')} is not a whole count")
+    if number(params.get("mult", "1")) != value:
+        raise NetlistError(f"m={params.get('m')} with mult={params.get('mult')}: the mismatch term counts other units")
     return int(value)
 
 
@@ -88,7 +91,7 @@ def device(tokens):
         if pattern.match(model):
             break
     else:
-        raise NetlistError(f"{tokens[0]}: {model} is not a kit device")
+        raise NetlistError(f"{tokens[0]}: {model} is neither a kit device nor a subcircuit of the netlist")
     if len(nets) != len(roles):
         raise NetlistError(f"{tokens[0]}: {model} has {len(roles)} terminals, not {len(nets)}")
 
@@ -102,33 +105,88 @@ def device(tokens):
     return [(label, tuple(zip(roles, nets)))] * multiplier(params)
 
 
-def parse(text, name):
-    """Ports and devices of subcircuit name, one device per unit of m."""
-    ports, devices, inside, ended = None, [], False, False
+def split(line):
+    try:
+        return shlex.split(line)
+    except ValueError as error:
+        raise NetlistError(f"{line!r}: {error}") from None
+
+
+def is_kit(model):
+    return any(pattern.match(model.lower()) for pattern, _, _ in KINDS.values())
+
+
+def definitions(text):
+    """Every subcircuit of a netlist, by its lower-case name, as (ports, instance statements)."""
+    found, current = {}, None
     for line in statements(text):
-        try:
-            tokens = shlex.split(line)
-        except ValueError as error:
-            raise NetlistError(f"{line!r}: {error}") from None
+        tokens = split(line)
         keyword = tokens[0].lower()
         if keyword == ".subckt":
-            if inside:
-                raise NetlistError(f"nested subcircuit {tokens[1]} in {name}")
-            inside = len(tokens) > 1 and tokens[1] == name
-            if inside:
-                ports = tuple(token for token in tokens[2:] if "=" not in token)
+            if len(tokens) < 2:
+                raise NetlistError(".subckt without a name")
+            if current is not None:
+                raise NetlistError(f"nested subcircuit {tokens[1]} in {current}")
+            current = tokens[1].lower()
+            if current in found:
+                raise NetlistError(f"subcircuit {tokens[1]} is defined twice")
+            ports = tuple(token for token in tokens[2:] if "=" not in token)
+            if len(set(ports)) != len(ports):
+                raise NetlistError(f"subcircuit {tokens[1]} repeats a port")
+            found[current] = (ports, [])
         elif keyword == ".ends":
-            if inside:
-                inside, ended = False, True
-        elif inside:
-            if keyword[0] != "x":
-                raise NetlistError(f"{tokens[0]} is not a subcircuit instance")
-            devices += device(tokens)
-    if ports is None:
+            if current is None:
+                raise NetlistError(f"{line!r} closes no subcircuit")
+            if len(tokens) > 1 and tokens[1].lower() != current:
+                raise NetlistError(f"{line!r} closes {tokens[1]} inside {current}")
+            current = None
+        elif current is None:
+            raise NetlistError(f"{tokens[0]} stands outside any subcircuit")
+        elif keyword[0] != "x":
+            raise NetlistError(f"{tokens[0]} is not a subcircuit instance")
+        else:
+            found[current][1].append(tokens)
+    if current is not None:
+        raise NetlistError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def flatten(found, name, nets, prefix="", within=()):
+    """Kit devices of subcircuit name, each instance of another subcircuit expanded in its place.
+
+    nets maps the ports to the nets of the caller, and every other net takes the instance path as a prefix.
+    """
+    if name in within:
+        raise NetlistError(f"{' in '.join(reversed((*within, name)))}: a subcircuit inside itself never ends")
+    _, body = found[name]
+    rename = lambda net: nets[net] if net in nets else prefix + net
+    devices = []
+    for tokens in body:
+        positional = [token for token in tokens if "=" not in token]
+        model = positional[-1].lower()
+        if is_kit(model) or model not in found:
+            devices += [(label, tuple((role, rename(net)) for role, net in terminals))
+                        for label, terminals in device(tokens)]
+            continue
+
+        # a subcircuit of the netlist; both writers give such instances no parameters, so m would go unread
+        inner_ports, outer = found[model][0], positional[1:-1]
+        if len(outer) != len(inner_ports):
+            raise NetlistError(f"{tokens[0]}: {model} has {len(inner_ports)} ports, not {len(outer)}")
+        if len(positional) != len(tokens):
+            raise NetlistError(f"{tokens[0]}: parameters on an instance of {model} are not read")
+        connections = {port: rename(net) for port, net in zip(inner_ports, outer)}
+        devices += flatten(found, model, connections, f"{prefix}{tokens[0]}/", (*within, name))
+    return devices
+
+
+def parse(text, name):
+    """Ports and flat devices of subcircuit name, one device per unit of m."""
+    found = definitions(text)
+    if name.lower() not in found:
         raise NetlistError(f"no subcircuit {name}")
-    if not ended:
-        raise NetlistError(f"subcircuit {name} has no .ends")
-    return ports, devices
+    ports = found[name.lower()][0]
+    return ports, flatten(found, name.lower(), {port: port for port in ports})
 
 
 def read(path, name):
@@ -244,16 +302,16 @@ def differences(reference, candidate):
     return found
 
 
-# comparison
+# COMPARISON
 
 PLAIN = """\
 * plain
 .subckt cell a b vss
-XM1 a b n1 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2
+XM1 a b n1 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2 mult=2
 XM2 n1 b vss vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=1
 XR1 a r1 vss sky130_fd_pr__res_xhigh_po_0p69 L=33.4
 XR2 r1 b vss sky130_fd_pr__res_xhigh_po_0p69 L=33.4
-XC1 n1 b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3
+XC1 n1 b sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3 mult=3
 .ends cell
 """
 
@@ -291,7 +349,7 @@ xR2
 xC1
 + inner b
 + sky130_fd_pr__cap_mim_m3_1
-+ w='10' l='10' m='3'
++ w='10' l='10' m='3' mult='3'
 
 .ENDS
 """
@@ -320,7 +378,7 @@ DIFFERING = {
     "resistor_length": ("XR2 r1 b vss sky130_fd_pr__res_xhigh_po_0p69 L=33.4",
                         "XR2 r1 b vss sky130_fd_pr__res_xhigh_po_0p69 L=33.5"),
     "resistor_width": ("XR2 r1 b vss sky130_fd_pr__res_xhigh_po_0p69", "XR2 r1 b vss sky130_fd_pr__res_xhigh_po_1p41"),
-    "multiplier": ("W=10 L=10 m=3", "W=10 L=10 m=4"),
+    "multiplier": ("W=10 L=10 m=3 mult=3", "W=10 L=10 m=4 mult=4"),
     "gate_and_drain_swapped": ("XM2 n1 b vss", "XM2 b n1 vss"),
     "resistor_body_swapped": ("XR2 r1 b vss", "XR2 r1 vss b"),
     "mim_plates_swapped": ("XC1 n1 b", "XC1 b n1"),
@@ -369,13 +427,16 @@ def test_nets_only_a_search_tells_apart_agree():
     PLAIN.replace(".ends cell\n", ""),
     PLAIN.replace("W=5 L=0.5 m=1", "W=abc L=0.5 m=1"),
     PLAIN.replace("W=5 L=0.5 m=1", "L=0.5 m=1"),
-    PLAIN.replace("m=3", "m=1.5"),
+    PLAIN.replace("m=3 mult=3", "m=1.5 mult=1.5"),
+    PLAIN.replace("m=3 mult=3", "m=3 mult=1"),
+    PLAIN.replace("m=2 mult=2", "m=2"),
     PLAIN.replace("XM2 n1 b vss vss", "XM2 n1 b vss"),
     PLAIN.replace("sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=1", "nokit__nfet_01v8_lvt W=5 L=0.5 m=1"),
     PLAIN.replace("XM2 n1", "M2 n1"),
     PLAIN.replace(".subckt cell", ".subckt other"),
     PLAIN.replace("L=33.4\n", "L='33.4\n", 1),
-], ids=["empty", "garbled", "no_ends", "bad_number", "no_width", "fractional_m", "three_terminal_mos",
+], ids=["empty", "garbled", "no_ends", "bad_number", "no_width", "fractional_m", "mult_not_m", "mult_missing",
+        "three_terminal_mos",
         "nokit", "bare_element", "other_subcircuit", "open_quote"])
 def test_broken_netlist_is_refused(text):
     with pytest.raises(NetlistError):
@@ -387,7 +448,87 @@ def test_missing_netlist_is_refused(tmp_path):
         read(tmp_path / "cell.spice", "cell")
 
 
-# cells
+# HIERARCHY
+
+TWO_LEVEL = """\
+.subckt cell a b c vss
+Xleft a b vss half
+Xright c b vss half
+XC1 a c sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3 mult=3
+.ends cell
+.subckt half d g vss
+XM1 d g n1 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2 mult=2
+XR1 n1 vss vss sky130_fd_pr__res_xhigh_po_0p69 L=33.4
+.ends half
+"""
+
+FLAT = """\
+.subckt cell a b c vss
+XM1 a b p vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2 mult=2
+XR1 p vss vss sky130_fd_pr__res_xhigh_po_0p69 L=33.4
+XM2 c b q vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5 m=2 mult=2
+XR2 q vss vss sky130_fd_pr__res_xhigh_po_0p69 L=33.4
+XC1 a c sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=3 mult=3
+.ends cell
+"""
+
+
+def test_two_levels_agree_with_the_flat_circuit():
+    assert compare(TWO_LEVEL, FLAT) == []
+    assert compare(FLAT, TWO_LEVEL) == []
+    _, devices = parse(TWO_LEVEL, "cell")
+    nets = {net for _, terminals in devices for _, net in terminals}
+    assert {"Xleft/n1", "Xright/n1"} <= nets and "n1" not in nets
+
+
+WIRED_WRONG = {
+    "gate_on_another_port": ("Xright c b vss half", "Xright c a vss half"),
+    "drain_and_gate_crossed": ("Xright c b vss half", "Xright b c vss half"),
+}
+
+
+@pytest.mark.parametrize("old, new", WIRED_WRONG.values(), ids=WIRED_WRONG)
+def test_child_wired_to_the_wrong_net_is_found(old, new):
+    assert compare(edit(old, new, TWO_LEVEL), FLAT)
+
+
+def test_inner_nets_of_two_instances_stay_apart():
+    assert compare(TWO_LEVEL, FLAT.replace(" q ", " p "))
+
+
+# quarter holds half, so a half that holds quarter is a loop
+LOOP = TWO_LEVEL + ".subckt quarter d g vss\nXup d g vss half\n.ends quarter\n"
+
+BROKEN_HIERARCHY = {
+    "unknown_subcircuit": ("Xright c b vss half", "Xright c b vss nohalf", "neither a kit device nor a subcircuit"),
+    "instantiates_itself": ("XR1 n1", "Xagain d g vss half\nXR1 n1", "inside itself"),
+    "instantiates_itself_through_another": ("XR1 n1", "Xdown d g vss quarter\nXR1 n1", "inside itself"),
+    "one_port_short": ("Xright c b vss half", "Xright c b half", "3 ports, not 2"),
+    "one_port_over": ("Xright c b vss half", "Xright c b vss vss half", "3 ports, not 4"),
+    "parameter_on_instance": ("Xright c b vss half", "Xright c b vss half m=2", "parameters"),
+    "defined_twice": (".ends half\n", ".ends half\n.subckt HALF d g vss\n.ends HALF\n", "defined twice"),
+    "ends_another": (".ends half\n", ".ends cell\n", "closes cell inside half"),
+    "ends_nothing": (".ends half\n", ".ends half\n.ends half\n", "closes no subcircuit"),
+    "device_outside": (".subckt cell", "XM9 a b a vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.5\n.subckt cell",
+                       "outside any subcircuit"),
+    "port_repeated": (".subckt half d g vss", ".subckt half d d vss", "repeats a port"),
+}
+
+
+@pytest.mark.parametrize("old, new, reason", BROKEN_HIERARCHY.values(), ids=BROKEN_HIERARCHY)
+def test_broken_hierarchy_is_refused(old, new, reason):
+    with pytest.raises(NetlistError, match=reason):
+        parse(edit(old, new, LOOP), "cell")
+
+
+def test_plain_reference_of_the_ota_holds_every_child():
+    text = plain_netlist("ota")
+    children = {cell for _, cell, _, _ in spice.ota_children(CELLS["ota"])}
+    assert set(definitions(text)) == {"ota"} | children
+    assert len(parse(text, "ota")[1]) > sum(len(parse(text, cell)[1]) for cell in children)
+
+
+# CELLS
 
 @functools.cache
 def hdl21_run():
@@ -418,14 +559,39 @@ def hdl21_netlist(name):
     return path
 
 
+def plain_netlist(name):
+    """The plain writer's netlist of a cell, followed by those of the cells it instantiates, to any depth."""
+    texts, wanted, written = [], [name], set()
+    while wanted:
+        cell = wanted.pop()
+        if cell in written:
+            continue
+        written.add(cell)
+        texts.append(spice.netlist(CELLS[cell], cell))
+        for _, body in definitions(texts[-1]).values():
+            for tokens in body:
+                model = [token for token in tokens if "=" not in token][-1]
+                if model in CELLS:
+                    wanted.append(model)
+    return "".join(texts)
+
+
 @pytest.mark.parametrize("name", list(CELLS))
 def test_hdl21_view_matches_plain_writer(name):
     path = hdl21_netlist(name)
-    reference = parse(spice.netlist(CELLS[name], name), name)
+    reference = parse(plain_netlist(name), name)
     view = read(path, name)
     assert "vlsirtools" in path.read_text()
     found = differences(reference, view)
     assert not found, f"{name}: the Hdl21 view differs from eurymatch.spice:\n" + "\n".join(found)
+
+
+def test_hdl21_ota_defines_each_child_once():
+    found = definitions(hdl21_netlist("ota").read_text())
+    children = {cell for _, cell, _, _ in spice.ota_children(CELLS["ota"])}
+    assert set(found) == {"ota"} | children
+    placed = Counter([token for token in tokens if "=" not in token][-1] for tokens in found["ota"][1])
+    assert all(placed[cell] == 1 for cell in children)
 
 
 def test_class_without_builder_is_named():

@@ -1,7 +1,7 @@
 import pytest
 
-from eurymatch import kit
-from eurymatch.params import PairSplit, Primitive, Ring, is_mirrored
+from eurymatch import kit, spice
+from eurymatch.params import Bias, Ota, PairSplit, Primitive, Ring, is_mirrored
 
 
 def refused(field, **fields):
@@ -141,3 +141,73 @@ def test_objects_are_frozen():
     pair = PairSplit(w=10, l=2, fingers=8)
     with pytest.raises(AttributeError):
         pair.w = 20
+
+
+# BIAS AND OTA
+
+def test_bias_and_ota_defaults_build():
+    assert ".subckt bias gsink gtail vcn vcp vload vref ipr vdd vss" in spice.netlist(Bias(), "bias").splitlines()
+    assert ".subckt ota inp inn out vref ipr vdd vss" in spice.netlist(Ota(), "ota").splitlines()
+
+
+@pytest.mark.parametrize("field, fields", [
+    ("core", {"core": 0}),
+    ("startup", {"startup": 0}),
+    ("p_series", {"p_series": 0}),
+    ("n_series", {"n_series": -1}),
+    ("ipr_series", {"ipr_series": 1.5}),
+    ("line", {"line": True}),
+    ("pair", {"pair": 2}),
+    ("p_l", {"p_l": 0.2}),
+    ("p_l", {"p_l": 0.345}),
+    ("p_l", {"p_l": 20.005}),
+    ("load_l", {"load_l": 0.2}),
+    ("n_w", {"n_w": 0.415}),
+    ("startup_w", {"startup_w": 0.415}),
+    ("res_w", {"res_w": 1.0}),
+    ("res_l", {"res_l": 0.495}),
+    ("device", {"device": "pfet_01v8_lvt"}),
+    ("device", {"device": "nokit"}),
+    ("multiplier", {"multiplier": 2}),
+    ("w", {"w": "4u"}),
+])
+def test_bias_refuses(field, fields):
+    with pytest.raises(ValueError, match=rf"^{field}:"):
+        Bias(**fields)
+
+
+@pytest.mark.parametrize("fields", [
+    {"core": 1, "pair": 2}, {"pair": 3}, {"startup": 1}, {"p_series": 1}, {"p_l": 0.35}, {"p_l": 20},
+    {"n_w": 0.42}, {"res_w": 0.69}, {"res_l": 0.5},
+])
+def test_bias_takes_the_limits(fields):
+    bias = Bias(**fields)
+    assert all(getattr(bias, name) == value for name, value in fields.items())
+
+
+@pytest.mark.parametrize("field, fields", [
+    ("pair", {"pair": "pair split"}),
+    ("pair", {"pair": ""}),
+    ("load", {"load": "2load"}),
+    ("bias", {"bias": None}),
+    ("compensation", {"compensation": 3}),
+    ("stage_l", {"stage_l": 0.145}),
+    ("stage_w", {"stage_w": 0.415}),
+    ("stage_w", {"stage_w": "2u"}),
+    ("stage_load", {"stage_load": 0}),
+    ("rz_segments", {"rz_segments": 0}),
+    ("rz_w", {"rz_w": 1.0}),
+    ("rz_l", {"rz_l": 1000.005}),
+])
+def test_ota_refuses(field, fields):
+    with pytest.raises(ValueError, match=rf"^{field}:"):
+        Ota(**fields)
+
+
+@pytest.mark.parametrize("fields", [
+    {"pair": "pair_split_abba"}, {"stage_l": 0.15}, {"stage_w": 0.42}, {"stage_load": 1}, {"rz_segments": 1},
+    {"rz_l": 1000},
+])
+def test_ota_takes_the_limits(fields):
+    ota = Ota(**fields)
+    assert all(getattr(ota, name) == value for name, value in fields.items())

@@ -1,8 +1,13 @@
+import re
+
 import pytest
 
 from eurymatch import magic, spice
 from eurymatch.cells import CELLS
 from eurymatch.params import MirrorDegen, ResArray, mirrored_sequence
+
+# units in parallel, which the writer gives as m and again as mult
+UNITS = re.compile(r" m=(\d+) mult=\1$")
 
 
 def centre(sequence, name):
@@ -100,7 +105,8 @@ def test_sink_mirror_netlist():
     mirror = CELLS["mirror_degen"]
     assert ".subckt mirror_degen g d3a d3b d4a d4b vss" in lines
     assert any(line.startswith("XMref1 nref g sref vss sky130_fd_pr__nfet_01v8_lvt") for line in lines)
-    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith(f"m={mirror.units}") for line in lines)
+    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith(f"m={mirror.units} mult={mirror.units}")
+               for line in lines)
     reference = [line for line in lines if line.startswith("XRref_")]
     assert len(reference) == mirror.ratio * mirror.res_segments
 
@@ -117,7 +123,7 @@ def test_isolation_fingers_agree_between_views():
     for cell in ("mirror_degen", "mirror_degen_tail"):
         params = CELLS[cell]
         lines = spice.netlist(params, cell).splitlines()
-        counted = sum(int(line.rsplit("m=", 1)[1]) for line in lines if line.startswith("XISO"))
+        counted = sum(int(UNITS.search(line).group(1)) for line in lines if line.startswith("XISO"))
         script, _ = magic.layout(params, cell)
         members = {"g": magic.row.Member("g", "g", "sref")}
         members.update({net: magic.row.Member("g", net, params.source(net)) for net in params.outputs})
@@ -143,6 +149,6 @@ def test_series_reference_halves_the_current_with_the_same_units():
     lines = spice.netlist(mirror, "demo").splitlines()
     assert any(line.startswith("XMref1 nref g sref vss") for line in lines)
     assert any(line.startswith("XMref2 g g nref vss") for line in lines)
-    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith("m=8") for line in lines)
+    assert any(line.startswith("XM3a d3a g s3a vss") and line.endswith("m=8 mult=8") for line in lines)
     with pytest.raises(ValueError, match="^ratio:"):
         MirrorDegen(w=5, l=5, ratio=16, reference_series=3)

@@ -11,6 +11,8 @@ from eurymatch.params import PrBias, PseudoRes
 
 STUDY = Path(__file__).resolve().parent.parent / "study/pseudo_res/followed.inc"
 DEVICE = re.compile(r"^X\w+ .*? (sky130_fd_pr__\w+) W=([\d.]+) L=([\d.]+)(?: m=(\S+))?")
+# units in parallel, which the writer gives as m and again as mult
+UNITS = re.compile(r" m=(\d+) mult=\1$")
 
 
 def devices(lines, parameters=None):
@@ -131,7 +133,7 @@ def test_plan_holds_every_device_once():
 def test_off_devices_follow_the_plan():
     lines = spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines()
     off = [line for line in lines if line.startswith("XOFF")]
-    counted = sum(int(line.rsplit("m=", 1)[1]) for line in off)
+    counted = sum(int(UNITS.search(line).group(1)) for line in off)
     rows = [row for section in CELLS["pr_bias"].sections() for row in section.rows]
     assert counted == sum(len(row.off_fingers()) for row in rows) == 2 * len(rows)
 
