@@ -40,6 +40,8 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | cap_array | both input networks in one array of cap_mim_m3_1 units of 10 um by 10 um (about 200 fF): Cin_n (100 units, in_n to inn), Cin_p (100 units, in_p to inp), Cf_n (out to inn) and Cf_p (fb_p to inp) on a 12 by 17 grid, each group point-symmetric about the centre with both Cf units at the centre, two spare units there, one ring of dummy units on vss, substrate ring. The preamplifier ties in_p and fb_p to vss | in_n in_p out fb_p inn inp vss |
 | cap_array_small | Cc of four units of 8.66 um by 8.66 um (about 0.6 pF) on a 2 by 2 grid, with its dummy ring and substrate ring | ccb cca vss |
 | pr_bias | turns ipr (30 NMOS units of W 1 um, L 20 um, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Without its start-up timer | ipr vp vbc vdd vss |
+| bias | weak-inversion constant-gm reference set by res_xhigh_po, with a start-up chain, and every line of the OTA: the sinks' reference into mirror_degen's g, the tail's out of mirror_degen_tail's g, vcn, the current out of mirror_cascode's vcp, the second stage's load gate vload, vref and ipr. Schematic only | gsink gtail vcn vcp vload vref ipr vdd vss |
+| ota | the two-stage split folded cascode OTA: pair_split, mirror_degen, mirror_degen_tail, cascode_stack, mirror_cascode, bias, a class-A second stage and Cc (cap_array_small) behind a nulling resistor. Schematic only | inp inn out vref ipr vdd vss |
 
 The halves are M1a and M1b (gate inp, drains d1a and d1b) and M2a and M2b (gate inn, drains d2a and d2b). Each half is placed in two mirrored places, so its gate centroid lies at the centre of the array. Every matched row ends in dummy fingers (three at each end of pair_split, one in pair_split_abba) whose gate is on nw and whose source and drain are on the tail.
 
@@ -68,6 +70,12 @@ The conductance row is met on the extracted netlist at the three corners. The od
 In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.74 pF between in_n and vss, substrate and dummy tracks together). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each row's units take their plates down to metal2 tracks under the row, and every inn or inp track runs between two tracks of vss, so no other signal couples to it, and both start at the array's left edge, so the two nets have the same wiring. The feedback nets out and fb_p take the outermost tracks.
 
 `make input-cap` extracts cap_array with `signoff extract` and runs eurymatch.input_cap on the netlist. It sums the capacitors that extraction adds on inn and on inp, leaves the drawn MiM units out, prints both totals and fails when they differ by more than 5 % of the larger. CI runs it after sign-off.
+
+The OTA and its bias cell are described in doc/sizing.rst, with the figures of the sizing code and of the benches. Every kit device with units in parallel is written with `m=N mult=N`. ngspice gives all m units of one instance a single mismatch draw, and the kit's own `mult` parameter scales that draw by one over its square root, so a schematic written with `m` alone showed the mismatch of one unit, not of N.
+
+To size the OTA, print the windows, the supply current with the kit's temperature coefficient, f_lower and the paper's equations at every corner and crossing (about 20 s):
+
+    .venv/bin/python -m eurymatch.sizing --tc-check --write doc/sizing_tables.rst
 
 ## Layout flow
 
