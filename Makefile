@@ -63,6 +63,12 @@ test: setup
 clean:
 	rm -rf build
 
+.PHONY: area
+
+# box, fill and budget of every cell from its GDS; a cell over budget fails unless signoff/pending lists it
+area: $(GDS)
+	$(PY) -m eurymatch.area --pending signoff/pending $(GDS)
+
 .PHONY: input-cap
 
 # a stale netlist must not pass for a fresh one

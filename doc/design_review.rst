@@ -262,3 +262,23 @@ A reader with no part in the change was given the plan, the specification and th
      - ``signoff run``, row pseudo_res_symmetry, ``signoff sim ... --schematic`` and ``python3 study/pseudo_res/junctions.py``. Held in signoff/pending.
 
 The reader found these closing: the gain (39.16 dB with about 0.2 dB of margin), the drift against element, follower and load mismatch (0.1 mV to 0.7 mV), the latch of the Q and C loop (4.6 sigma of margin), the loop's step response (monotonic, about 1.7 ms), recovery from an overload, the timer's release, the bias current against the 0.2 uA row, PSRR through the bias lines, and vref against the 0.49 V input ceiling of MR-1. Its noise figure by the hand formula (0.5 uVrms) did not agree with the study's 0.13 uVrms for that circuit. The present circuit gives 0.87 uVrms, within a factor of 2 of the hand figure.
+
+Review of the area budgets
+--------------------------
+
+The plan's Area table came out of a review of the first budgets, whose rows AR-1 to AR-5 are in the plan's design review. AR-3 is covered here. AR-1, AR-2, AR-4 and AR-5 belong to the pseudo-resistor redraw and are named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - AR-3
+     - medium
+     - The first budgets left the OTA's children summing to its whole box and the preamplifier's children over its box, with nothing for routing.
+     - Each parent keeps at least 10 % of its box for routing and rings (ota 26,500 um2, preamp children 88,000 um2). Six cells are over their budgets today and are listed in signoff/pending under eurymatch:area.
+     - ``make area`` in CI (eurymatch/area.py, tests/test_area.py). It prints every cell's box, area, aspect ratio, fill and budget from the built GDS and fails a cell over its budget, or over an aspect ratio of 3, that signoff/pending does not list.

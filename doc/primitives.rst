@@ -69,16 +69,16 @@ The second bench holds every source at 0.25 V and every drain at 0.38 V. Over 40
 Capacitor array (cap_array)
 ---------------------------
 
-The bench holds inn and inp at AC ground and drives 1 V at 1 kHz into in_n and in_p, then into out and fb_p. Cin/Cf of a side is the ratio of the two currents into its OTA-facing net, so the capacitance of the driven nets to ground does not enter it.
+The bench holds inn and inp at AC ground and drives 1 V at 1 kHz into one plate net at a time (in_n, out, in_p, fb_p), with the other three at AC ground. Cin/Cf of a side is the ratio of the two currents into its OTA-facing net, so the capacitance of the driven nets to ground does not enter it. In the preamplifier in_p and fb_p sit on vss, and the bench keeps them at AC ground while it reads the inverting side. An earlier version drove in_p together with in_n and fb_p together with out, and the 53.9 fF that extraction puts between in_p and inn then entered the inverting ratio (99.61 at tt).
 
 =====================  ========  ==========  ==========
 figure                 tt        ss_1v1_85c  ff_1v3_0c
 =====================  ========  ==========  ==========
-Cin/Cf, inverting      99.61     99.65       99.55
-Cin/Cf, non-inverting  99.78     99.80       99.75
+Cin/Cf, inverting      99.73     99.76       99.69
+Cin/Cf, non-inverting  99.69     99.73       99.65
 =====================  ========  ==========  ==========
 
-The limit is 100 within 1 %. Over 40 seeds at tt the relative sigma of the inverting ratio is 0.046 %, against a limit of 0.2 %. Cin_n reads 21.87 pF and Cf_n 217.4 fF at tt on the extracted netlist (``signoff sim signoff/preamp.toml cap_array``). Each unit reads about 217 fF, of which 206 fF is the kit's model of a 10 um unit and 9.8 fF the fringe from the top plate to its own bottom plate, which extraction adds as wiring to every unit alike.
+The limit is 100 within 1 %. Over 40 seeds at tt the relative sigma of the inverting ratio is 0.046 %, against a limit of 0.2 %. Cin_n reads 21.60 pF and Cf_n 216.5 fF at tt on the extracted netlist (``signoff sim signoff/preamp.toml cap_array``), whose ratio is the 99.73 of the table. Each unit reads about 216 fF, of which 206 fF is the kit's model of a 10 um unit and 9.8 fF the fringe from the top plate to its own bottom plate, which extraction adds as wiring to every unit alike.
 
 ``make input-cap`` reads 1719.9 fF on inn and 1702.6 fF on inp, 1.01 % apart, against 5 %. Of inn's total, 990.6 fF goes to in_n (the top plates' fringe, which belongs to Cin) and 630.3 fF to vss (the dummy tracks beside every inn track and the dummy units). ``signoff extract signoff/preamp.toml cap_array`` takes about 3 s, the largest extraction of the project.
 

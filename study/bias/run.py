@@ -22,7 +22,9 @@ def run(point, ramp, folder):
     deck = (HERE / "startup.cir").read_text().format(models="\n".join(corners.models(point)), temp=point.temp,
                                                      includes=includes, ramp=rise, vdd=point.vdd, stop=stop)
     text = sizing.run_deck(deck, folder, timeout=7200)
-    return {name: values[0] for name, values in sizing.parse(text, FIGURES).items() if name in FIGURES}
+    figures = {name: values[0] for name, values in sizing.parse(text, FIGURES).items() if name in FIGURES}
+    print(f"done {ramp} {point.name} {figures}", file=sys.stderr, flush=True)
+    return figures
 
 
 def main(argv=None):

@@ -71,6 +71,8 @@ In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and
 
 `make input-cap` extracts cap_array with `signoff extract` and runs eurymatch.input_cap on the netlist. It sums the capacitors that extraction adds on inn and on inp, leaves the drawn MiM units out, prints both totals and fails when they differ by more than 5 % of the larger. CI runs it after sign-off.
 
+`make area` measures every built GDS with eurymatch.area and prints the cell's bounding box, area, aspect ratio, fill (gate and MiM area over the box) and its budget from the plan's Area table. A second size of a primitive takes the budget of its family. It fails a cell over its budget or over an aspect ratio of 3 (pair_split_abba, one ABBA row by design, is exempt from the aspect ratio), unless signoff/pending lists the cell as eurymatch:area:CELL, and it fails a listed cell that meets its budget. CI runs it after sign-off.
+
 The OTA and its bias cell are described in doc/sizing.rst, with the figures of the sizing code and of the benches. Every kit device with units in parallel is written with `m=N mult=N`. ngspice gives all m units of one instance a single mismatch draw, and the kit's own `mult` parameter scales that draw by one over its square root, so a schematic written with `m` alone showed the mismatch of one unit, not of N.
 
 To size the OTA, print the windows, the supply current with the kit's temperature coefficient, f_lower and the paper's equations at every corner and crossing (about 20 s):
