@@ -282,3 +282,35 @@ The plan's Area table came out of a review of the first budgets, whose rows AR-1
      - The first budgets left the OTA's children summing to its whole box and the preamplifier's children over its box, with nothing for routing.
      - Each parent keeps at least 10 % of its box for routing and rings (ota 26,500 um2, preamp children 88,000 um2). Six cells are over their budgets today and are listed in signoff/pending under eurymatch:area.
      - ``make area`` in CI (eurymatch/area.py, tests/test_area.py). It prints every cell's box, area, aspect ratio, fill and budget from the built GDS and fails a cell over its budget, or over an aspect ratio of 3, that signoff/pending does not list.
+
+Review of the OTA and bias cell
+-------------------------------
+
+A reader with no part in the design was given the plan, the locked specification, the schematic netlists of every cell, the op, open-loop, offset and bias benches, doc/sizing.rst with its tables, and the model lines of each point. It ran its own ngspice decks on the schematic (one thread each, fixed seeds), with a linear copy of the res_xhigh_po card that keeps its tc1 and tc2 where marked. Nothing was extracted, and the start-up timer was not in the packet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - OT-1
+     - medium
+     - The loop's phase margin depends on the feedback resistance. With RF from out to inn in place of the pseudo-resistor, the open-loop bench gives -6.6 deg at 1 MOhm, -1.4 deg at 3 MOhm, 16 deg at 10 MOhm and 63 deg at 100 MOhm at tt, and a 1 mV input step at 1 MOhm leaves a sustained 700 mVpp oscillation at 72 kHz. The drawn elements in strong conduction (gates at vss) read 5.6 MOhm at ff, 1.1 V, 85 C with low resistors, 19 MOhm at tt and 152 MOhm at ss, 1.1 V, 0 C with high resistors, so the release of the planned start-up timer begins at 8.6 deg of margin at ff, 1.1 V, 85 C. The cause is the pole 1 / (2 pi RF Cin) of the feedback factor, inside the loop bandwidth once RF is a few megaohms.
+     - Open until the timer is designed (plan step 6). Either the timer also closes a switch from out to inn (below 300 kOhm the loop settles) and opens it before the pseudo-resistors leave strong conduction, or strong conduction is held above about 30 MOhm at every corner. The open_loop bench then gains an RF sweep with at least 45 deg at every RF from strong conduction to the working value.
+     - Not covered by a run of ours yet. Listed in signoff/pending as eurymatch:review:OT-1.
+   * - OT-2
+     - low
+     - The tail leaves saturation at ss, 1.1 V, 0 C with low resistors. Its Vsd is 78 mV against 94 mV of 4 kT/q, its gm / gds is 9, and its current is 9.6 % under 64 times its reference. The sizing code had taken the tail's margin as Vsd less BSIM's Vdsat (about 2 kT/q in weak inversion) and printed 24 mV open.
+     - The sizing code now takes saturation at the larger of Vdsat and 4 kT/q for every device of the windows. The input window below the tail then closes by 20.9 mV at that point and stays listed. The fix belongs to the tail mirror (less degeneration than the present 41 mV, or a wider device), because a lower vref would break the 0.40 V floor at ff, 1.1 V, 85 C with high resistors.
+     - ``python -m eurymatch.sizing`` (doc/sizing_tables.rst, Closed windows), tests/test_sizing.py. Listed in signoff/pending as eurymatch:review:OT-2.
+   * - OT-3
+     - low
+     - The combined library's res_xhigh_po has no temperature coefficient, so the sign-off benches at 0 C and 85 C carry the 27 C resistance. With the card's coefficients the supply current is 2.73 uA at ss_1v1_85c (2.33 uA in the bench) and 3.79 uA at ff, 1.1 V, 85 C with low resistors, and the sink and tail references there are 48.6 nA and 40.7 nA, above the bounds of the bias cell's own rows (25 nA to 36 nA and 21 nA to 30 nA), which sign-off judges only at its three corners.
+     - No change to sign-off, which simulates the kit's combined library. The sizing code already prints the supply current with tc1 (3.81 uA at most, against 4 uA), and the second library's figures are listed (eurymatch:study:supply_second_library). The reference currents with tc1 are to be printed beside the bench figures when the crossings study runs (plan step 7).
+     - ``python -m eurymatch.sizing --tc-check`` and the existing pending row. The review's figures are from its own decks and were not rerun here.
+
+The reader found these sound: the supply current (1.78 uA to 3.30 uA over the points on the op bench), vref (0.411 V to 0.492 V, and with 40 seeds at ss, 1.1 V, 0 C the largest sample 0.494 V), the offset over 40 seeds with tc (|mean| + 3 sigma 3.28 mV at tt, 3.35 mV at both ss, 1.1 V, 0 C points, lowest folded branch 50.3 nA), the open loop at all seven points (a0 99.3 dB to 101.7 dB, phase margin 72.4 deg to 79.6 deg with the bench's 1 TOhm path), the closed loop with both input networks (39.99 dB at 1 kHz, f_upper 21.4 kHz to 55.2 kHz, PSRR 66.9 dB to 72.6 dB, noise 7.1 uVrms to 8.6 uVrms), start-up at three crossings, and the folded-node devices (least Vds 129 mV on a cascode, 134 mV on a sink). It did not check THD, drift, extracted parasitics, process Monte Carlo, mismatch at ff or 85 C, the timer, the loading of vref and ipr by pr_bias, or the libs.tech/ngspice models.

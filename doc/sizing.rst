@@ -73,14 +73,14 @@ The code also prints the four windows, the supply current with the kit's tempera
 Windows
 ~~~~~~~
 
-Each window is a margin in volts, negative when closed:
+Each window is a margin in volts, negative when closed. A device is taken out of saturation below the larger of its Vdsat and 4 kT/q, because in weak inversion BSIM's Vdsat reads about 2 kT/q while the output conductance settles only at 4 kT/q (design review OT-2).
 
-- input common mode, the tail's Vsd less its Vdsat above, and the least of the halves' Vsd less Vdsat below;
-- output swing of 400 mVpp about vref, M11's Vdsat below vref - 0.2 V and M12's above vref + 0.2 V;
+- input common mode, the tail's Vsd less its saturation above, and the least of the halves' below;
+- output swing of 400 mVpp about vref, M11's saturation below vref - 0.2 V and M12's above vref + 0.2 V;
 - folded-cascode node, the least margin of the sinks, of the cascodes and of the mirror's M8 and M10;
 - pseudo-resistor gate, the least Vds of the level shift's sink and common-gate device in pseudo_res, fed through pr_bias with the OTA's own ipr and vref, less 4 kT/q.
 
-No window closes at any corner or crossing. The tightest are the input window below the tail at ss, 1.1 V, 0 C with low resistors (24 mV, where vref is highest at 0.492 V) and the pseudo-resistor gate (18 mV at ss, 1.1 V, 0 C with high resistors).
+The input window below the tail closes at ss, 1.1 V, 0 C with low resistors, by 20.9 mV. vref is highest there (0.492 V), and the tail keeps only 78 mV of Vsd against 94 mV of 4 kT/q at 0 C, so it sits 9.6 % under its current in the review's deck with the resistor's coefficient. The case stays listed in signoff/pending. Lowering vref at that point would take ff, 1.1 V, 85 C with high resistors (0.411 V) under the 0.40 V floor, so the fix is on the tail side, either less degeneration or a wider tail, with the 2-D tail mirror. The next tightest are the tail at ss, 1.1 V, 0 C with high resistors (5.0 mV), the sinks at ff, 1.1 V, 85 C with high resistors (4.8 mV) and the pseudo-resistor gate (18 mV at ss, 1.1 V, 0 C with high resistors). With Vdsat alone, as first printed, no window closed and the tail's margin was 24 mV.
 
 Supply current and the resistor's coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -106,7 +106,30 @@ nfet_03v3_nvt in M11's place (W 2 um, L 0.9 um, the nearest model bin) would hav
 Start-up
 --------
 
-study/bias/run.py ramps the supply from 0 V in 10 us and in 10 ms, with every node at 0 V, and runs 40 ms with steps of at most 2 us. The OTA runs in unity gain with inp on vref and ipr into pr_bias. The core reaches its operating-point current within 1 %, and out reaches vref within 10 mV, at every corner and crossing.
+study/bias/run.py ramps the supply from 0 V in 10 us and in 10 ms, with every node at 0 V, and runs 40 ms with steps of at most 2 us. The OTA runs in unity gain with inp on vref and ipr into pr_bias. The table is from ``.venv/bin/python study/bias/run.py --jobs 5``, which compares MN1's current at 40 ms with the operating point (within 1 %) and out with vref (within 10 mV).
+
+==========  ==================  =========  =======  ========  ========  =======
+ramp        point               MN1 (nA)   op (nA)  t90 (ms)  vref (V)  out (V)
+==========  ==================  =========  =======  ========  ========  =======
+10 us       tt                  15.017     15.017   0.316     0.4577    0.4576
+10 us       ss_1v1_85c          15.144     15.144   0.303     0.4468    0.4468
+10 us       ff_1v3_0c           16.694     16.694   0.196     0.4590    0.4589
+10 us       ss_1v1_0c_rlow      15.840     15.840   2.756     0.4918    0.4918
+10 us       ss_1v1_0c_rhigh     11.570     11.570   2.784     0.4794    0.4794
+10 us       ff_1v1_85c_rlow     21.205     21.205   0.127     0.4259    0.4257
+10 us       ff_1v1_85c_rhigh    15.583     15.583   0.139     0.4114    0.4111
+10 ms       tt                  15.017     15.017   8.174     0.4577    0.4576
+10 ms       ss_1v1_85c          15.144     15.144   6.783     0.4468    0.4468
+10 ms       ff_1v3_0c           16.694     16.694   7.672     0.4590    0.4589
+10 ms       ss_1v1_0c_rlow      15.840     15.840   12.517    0.4918    0.4918
+10 ms       ss_1v1_0c_rhigh     11.602     11.570   12.492    0.4797    1.7925
+10 ms       ff_1v1_85c_rlow     21.205     21.205   5.377     0.4259    0.4257
+10 ms       ff_1v1_85c_rhigh    15.583     15.583   4.971     0.4114    0.4111
+==========  ==================  =========  =======  ========  ========  =======
+
+The core starts every time. t90 is the time at which MN1 reaches 90 % of its final current, and with the 10 ms ramp it follows the supply. The one flagged run, 10 ms at ss, 1.1 V, 0 C with high resistors, ends with out at 1.79 V, above the 1.1 V supply, which no state of the circuit can give. The same deck run again with method=gear, and again with the trapezoidal rule at steps of 1 us, ends with MN1 at 11.570 nA, vref at 0.4794 V and out at 0.4794 V, t90 12.53 ms. So the first run was a numerical failure of the 2 us step, and the point reaches its current. The study's own check still reports that run as not reached, and run.py is left at 2 us, so a later run may show it again.
+
+The review's own decks (10 us and 10 ms ramps at three of the crossings) agree, with the core at 99 % by 12.7 ms at the latest and at most 11 pA in the start-up chain once the core runs.
 
 Not run
 -------

@@ -1,4 +1,4 @@
-.. Written by python3 -m eurymatch.sizing --jobs 2 --tc-check --write doc/sizing_tables.rst. Run it again after a change to the OTA.
+.. Written by python3 -m eurymatch.sizing --jobs 4 --tc-check --write doc/sizing_tables.rst. Run it again after a change to the OTA.
 
 Operating point
 ---------------
@@ -28,13 +28,13 @@ Windows (margin, negative is closed)
 ============================  ====  ==========  =========  ==============  ===============  ===============  ================
 figure                        tt    ss_1v1_85c  ff_1v3_0c  ss_1v1_0c_rlow  ss_1v1_0c_rhigh  ff_1v1_85c_rlow  ff_1v1_85c_rhigh
 ============================  ====  ==========  =========  ==============  ===============  ===============  ================
-input, below the tail (mV)    285   214         408        23.7            53.7             370              409             
-input, above the halves (mV)  444   426         415        587             570              274              257             
-output, low side (mV)         205   184         210        244             234              158              147             
-output, high side (mV)        498   402         599        368             382              417              435             
-folded node, sinks (mV)       173   116         192        228             222              84.6             75              
-folded node, cascodes (mV)    94.4  102         90.2       99.2            95.7             99.9             99.4            
-folded node, mirror (mV)      145   164         142        129             130              158              150             
+input, below the tail (mV)    237   153         368        -20.9           5.04             320              352             
+input, above the halves (mV)  388   357         365        535             516              209              190             
+output, low side (mV)         154   123         165        198             185              102              87.9            
+output, high side (mV)        439   330         547        314             326              351              365             
+folded node, sinks (mV)       114   45.6        139        175             167              16.8             4.84            
+folded node, cascodes (mV)    34.5  29.6        35.9       45.3            41.5             27.8             26.8            
+folded node, mirror (mV)      115   123         120        108             100              129              112             
 pseudo-resistor gate (mV)     21.5  23.9        21.2       19.2            18.4             26.3             25.2            
 ============================  ====  ==========  =========  ==============  ===============  ===============  ================
 
@@ -84,7 +84,7 @@ M11 Vgs, nfet_03v3_nvt (V)                  0.0216  0.0176      0.0211     0.050
 cascode margin with nfet_03v3_nvt M11 (mV)  -343    -321        -351       -347            -348             -304             -294            
 ==========================================  ======  ==========  =========  ==============  ===============  ===============  ================
 
-Closed windows: none.
+Closed windows: ss_1v1_0c_rlow: input_high.
 
 Largest supply current with the kit's tc1: 3.81 uA at ff_1v1_85c_rlow.
 Second simulation with the libs.tech/ngspice models at ss_1v1_85c: 3.53 uA, against 2.7 uA estimated with tc1.

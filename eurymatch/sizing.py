@@ -289,20 +289,31 @@ def built_noise(op, resistors, density, frequency, gm):
 # WINDOWS
 
 def windows(op):
-    """Margins in volts of the four windows; a negative margin is a closed window."""
+    """Margins in volts of the four windows; a negative margin is a closed window.
+
+    A device keeps its saturation down to the larger of BSIM's Vdsat and 4 kT/q, because in weak
+    inversion Vdsat reads about 2 kT/q while the output conductance only settles at 4 kT/q.
+    """
     d, node, point = op.devices, op.node, op.point
     thermal = BOLTZMANN * point.kelvin / CHARGE
+
+    def saturation(name):
+        return max(d[name]["vdsat"], 4 * thermal)
+
+    def headroom(names):
+        return min(d[name]["vds"] - saturation(name) for name in names)
+
     return {
         # input common mode: the tail above, the halves below
-        "input_high": d["mtail"]["vds"] - d["mtail"]["vdsat"],
-        "input_low": min(d[name]["vds"] - d[name]["vdsat"] for name in ("m1a", "m1b", "m2a", "m2b")),
+        "input_high": headroom(("mtail",)),
+        "input_low": headroom(("m1a", "m1b", "m2a", "m2b")),
         # output swing of 400 mVpp about vref
-        "output_low": node("vref") - 0.2 - d["m11"]["vdsat"],
-        "output_high": point.vdd - node("vref") - 0.2 - d["m12"]["vdsat"],
+        "output_low": node("vref") - 0.2 - saturation("m11"),
+        "output_high": point.vdd - node("vref") - 0.2 - saturation("m12"),
         # folded-cascode node: the sinks and cascodes below it, the mirror above it
-        "fold_sink": min(d[name]["vds"] - d[name]["vdsat"] for name in ("m3a", "m3b", "m4a", "m4b")),
-        "fold_cascode": min(d[name]["vds"] - d[name]["vdsat"] for name in ("m5a", "m5b", "m6a", "m6b")),
-        "fold_load": min(d[name]["vds"] - d[name]["vdsat"] for name in ("m8", "m10")),
+        "fold_sink": headroom(("m3a", "m3b", "m4a", "m4b")),
+        "fold_cascode": headroom(("m5a", "m5b", "m6a", "m6b")),
+        "fold_load": headroom(("m8", "m10")),
         # pseudo-resistor gate: the level shift's sink and common-gate device keep 4 kT/q
         "gate": min(node("gate_d"), node("gate_g") - node("gate_d")) - 4 * thermal,
     }

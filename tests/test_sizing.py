@@ -88,6 +88,20 @@ def test_tail_window_just_open_and_just_closed(margin, is_closed):
     assert ("input_high" in sizing.closed(found)) is is_closed
 
 
+@pytest.mark.parametrize("vdsat, limit", [(0.02, "thermal"), (0.2, "vdsat")])
+def test_tail_window_takes_the_larger_of_vdsat_and_four_kt(vdsat, limit):
+    thermal = 4 * sizing.BOLTZMANN * 300.15 / sizing.CHARGE
+    op = operating_point(mtail={"vds": 0.3, "vdsat": vdsat})
+    expected = 0.3 - (thermal if limit == "thermal" else vdsat)
+    assert sizing.windows(op)["input_high"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_tail_window_closed_by_four_kt_alone():
+    # 90 mV of Vsd is past BSIM's 50 mV Vdsat but short of 4 kT/q, 103 mV at 27 C
+    op = operating_point(mtail={"vds": 0.09, "vdsat": 0.05})
+    assert "input_high" in sizing.closed(sizing.windows(op))
+
+
 @pytest.mark.parametrize("margin, is_closed", [(1e-4, False), (-1e-4, True)])
 def test_output_window_just_open_and_just_closed(margin, is_closed):
     op = operating_point(m11={"vdsat": 0.45 - 0.2 - margin})
