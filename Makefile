@@ -4,6 +4,7 @@ PY := $(VENV)/bin/python
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := pair_split pair_split_abba ring_nwell ring_sub res_array res_array_wide mirror_degen mirror_degen_tail \
+	mirror_degen_small mirror_degen_tail_small \
 	pseudo_res pr_bias mirror_cascode mirror_cascode_half cascode_stack cascode_stack_half cap_array cap_array_small
 # cells with a schematic and no layout yet
 SCHEMATICS := bias ota

@@ -159,14 +159,17 @@ def mirror_degen(params: MirrorDegen, name):
     for net in params.outputs:
         circuit.mos(params.device_name(net), params.device, params.w, params.l, net, "g", params.source(net), rail,
                     m=params.units)
-    circuit.off_devices("", [(rail, mirror_row(params))])
+    if params.pattern == "common_centroid_2d":
+        circuit.off_devices("", [(rail, row) for row in params.transistor_rows()])
+    else:
+        circuit.off_devices("", [(rail, mirror_row(params))])
 
     # degeneration
     circuit.chain("Rref", "sref", rail, params.ratio * params.res_segments, rail, params.res_w, params.res_l)
     for net in params.outputs:
         circuit.chain(params.resistor_name(net), params.source(net), rail, params.res_segments, rail, params.res_w,
                       params.res_l)
-    circuit.resistor_dummies(2 * params.res_dummies, rail, params.res_w, params.res_l)
+    circuit.resistor_dummies(2 * params.res_rows * params.res_dummies, rail, params.res_w, params.res_l)
     return circuit.module
 
 

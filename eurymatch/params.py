@@ -230,11 +230,13 @@ class MirrorDegen(Primitive):
     res_l: float = 10.0
     res_segments: int = 2
     res_dummies: int = 1
+    rows: int = 1                # output rows of a 2-D array, half below the reference row and half above
+    res_rows: int = 1            # resistor rows, each holding an equal share of every resistor
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, tuple(kit.MOS), "a transistor")
-        _one_of("pattern", self.pattern, ("ABBA", "interdigitated"), "a one-row placement")
+        _one_of("pattern", self.pattern, ("ABBA", "interdigitated", "common_centroid_2d"), "a placement of mirror_degen")
         if not self.outputs or len(set(self.outputs)) != len(self.outputs) or not all(
                 isinstance(net, str) and net.isidentifier() and net not in ("g", "vss", "vdd") for net in self.outputs):
             _refuse("outputs", f"{self.outputs!r} must be distinct drain net names other than g, vss and vdd")
@@ -253,6 +255,28 @@ class MirrorDegen(Primitive):
         if self.res_segments % 2 and len(self.outputs) > 1:
             _refuse("res_segments", f"{self.res_segments} segments per output cannot be split evenly about the centre")
         _positive_int("res_dummies", self.res_dummies)
+        self._check_rows()
+
+    def _check_rows(self):
+        _positive_int("rows", self.rows)
+        _positive_int("res_rows", self.res_rows)
+        if self.pattern != "common_centroid_2d":
+            if self.rows != 1 or self.res_rows != 1:
+                _refuse("rows", f"{self.pattern} is one row, so rows and res_rows must be 1")
+            return
+
+        # every placement below the reference row has its partner, reversed in x, in the row mirrored above it;
+        # the ratio check already makes the placements per output even
+        placements = self.units // self.fingers
+        if self.rows % 2:
+            _refuse("rows", f"{self.rows} output rows cannot be mirrored about the reference row")
+        if len(self.outputs) * placements // 2 % (self.rows // 2):
+            _refuse("rows", f"{len(self.outputs) * placements // 2} placements below the centre do not fill "
+                    f"{self.rows // 2} rows equally")
+        if self.res_rows not in (1, 2):
+            _refuse("res_rows", f"{self.res_rows} resistor rows; the array holds one or two")
+        if self.res_rows == 2 and self.res_segments % 2:
+            _refuse("res_rows", f"{self.res_segments} segments per output cannot be shared by two rows")
 
     @property
     def units(self):
@@ -295,8 +319,54 @@ class MirrorDegen(Primitive):
     def resistor_sequence(self):
         """Drain net whose resistor owns each segment from left to right, None for a dummy."""
         centre = ["g"] * (self.ratio * self.res_segments)
-        placed = mirrored_sequence(self.outputs, self.res_segments, self.pattern, centre=centre)
+        placed = mirrored_sequence(self.outputs, self.res_segments, "ABBA" if self.pattern == "common_centroid_2d"
+                                   else self.pattern, centre=centre)
         return [None] * self.res_dummies + placed + [None] * self.res_dummies
+
+    def array_rows(self):
+        """Placements of every transistor row from the bottom: the lower output rows, the reference
+        row, and each lower row again above, reversed, at the same distance from the centre."""
+        if self.pattern != "common_centroid_2d":
+            return [self.placements()]
+        order = []
+        for block in range(self.units // self.fingers // 2):
+            order += list(self.outputs) if block % 2 == 0 else list(reversed(self.outputs))
+        slots = len(order) // (self.rows // 2)
+        lower = [[(net, self.fingers) for net in order[start:start + slots]]
+                 for start in range(0, len(order), slots)]
+        upper = [list(reversed(row)) for row in reversed(lower)]
+        return lower + [[("g", self.reference_series)]] + upper
+
+    def resistor_rows(self):
+        """(sequence, ends) of every resistor row from the bottom. With two rows each resistor runs
+        from its top net through a middle net in the lower row to its bottom net in the upper row,
+        and the upper row is the lower one reversed."""
+        ends = {"g": ("sref", self.rail)}
+        ends.update({net: (self.source(net), self.rail) for net in self.outputs})
+        if self.res_rows == 1:
+            return [(self.resistor_sequence(), ends)]
+        half = self.res_segments // 2
+        order = []
+        for block in range(half):
+            order += list(self.outputs) if block % 2 == 0 else list(reversed(self.outputs))
+        middle = len(order) // 2
+        dummies = [None] * self.res_dummies
+        lower = dummies + order[:middle] + ["g"] * (self.ratio * half) + order[middle:] + dummies
+        lower_ends = {name: (first, self.middle_net(name)) for name, (first, _) in ends.items()}
+        upper_ends = {name: (self.middle_net(name), second) for name, (_, second) in ends.items()}
+        return [(lower, lower_ends), (list(reversed(lower)), upper_ends)]
+
+    def transistor_rows(self):
+        """Every transistor row as a rows.Row, which yields its dummies and isolation fingers."""
+        stack = self.reference_nets()
+        members = {net: Member("g", net, self.source(net)) for net in self.outputs}
+        members["g"] = Member("g", "g", stack[0], tuple(stack[1:-1]))
+        gates = ("g", self.rail) if self.pattern == "common_centroid_2d" else ("g",)
+        return [Row(self.device, self.w, self.l, members, tuple(plan), self.dummies, gates)
+                for plan in self.array_rows()]
+
+    def middle_net(self, name):
+        return f"m{self.source(name)}" if name != "g" else "msref"
 
 
 @dataclass(frozen=True, kw_only=True)

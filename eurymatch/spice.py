@@ -3,6 +3,7 @@ from collections import Counter
 from . import kit
 from .params import (Bias, CapArray, CascodeStack, MirrorCascode, MirrorDegen, Ota, PairSplit, PrBias, PseudoRes,
                      ResArray, Ring)
+from .rows import Section
 
 
 def _many(count):
@@ -75,6 +76,16 @@ def mirror_degen(params: MirrorDegen, name):
         lines.append(f"XMref{index + 1} {high} g {low} {rail} {mos} {_many(1)}")
     for net in params.outputs:
         lines.append(f"X{params.device_name(net)} {net} g {params.source(net)} {rail} {mos} {_many(params.units)}")
+
+    if params.pattern == "common_centroid_2d":
+        lines += off_devices("", [Section("p" if rail == "vss" else "n", rail, tuple(params.transistor_rows()))])
+        lines += chain("Rref", "sref", rail, params.ratio * params.res_segments, rail, res_model, params.res_l)
+        for net in params.outputs:
+            lines += chain(params.resistor_name(net), params.source(net), rail, params.res_segments, rail,
+                           res_model, params.res_l)
+        lines += res_dummies(2 * params.res_rows * params.res_dummies, rail, res_model, params.res_l)
+        lines.append(f".ends {name}")
+        return "\n".join(lines) + "\n"
 
     # an off finger wherever two neighbouring placements would share a stripe on different nets
     breaks, last = Counter(), None

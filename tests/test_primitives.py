@@ -119,16 +119,91 @@ def test_tail_mirror_body_and_resistors_on_vdd():
 
 
 def test_isolation_fingers_agree_between_views():
-    # the schematic counts the breaks from the placements; the layout row inserts them itself
-    for cell in ("mirror_degen", "mirror_degen_tail"):
+    # the schematic counts the off fingers from the row plans; the layout rows insert them themselves
+    for cell in ("mirror_degen", "mirror_degen_tail", "mirror_degen_small", "mirror_degen_tail_small"):
         params = CELLS[cell]
         lines = spice.netlist(params, cell).splitlines()
-        counted = sum(int(UNITS.search(line).group(1)) for line in lines if line.startswith("XISO"))
-        script, _ = magic.layout(params, cell)
-        members = {"g": magic.row.Member("g", "g", "sref")}
+        counted = sum(int(UNITS.search(line).group(1)) for line in lines if line.startswith("XOFF"))
+        stack = params.reference_nets()
+        members = {"g": magic.row.Member("g", "g", stack[0], tuple(stack[1:-1]))}
         members.update({net: magic.row.Member("g", net, params.source(net)) for net in params.outputs})
-        row = magic.row.MosRow(params.device, params.w, params.l, members, params.placements(), params.dummies, ["g"])
-        assert row.fingers.count("isolation") == counted
+        rows = [magic.row.MosRow(params.device, params.w, params.l, members, plan, params.dummies, ["g"])
+                for plan in params.array_rows()]
+        assert sum(row.fingers.count("isolation") + row.fingers.count("dummy") for row in rows) == counted
+
+
+# 2-D MIRROR
+
+def two_d(**fields):
+    values = {"w": 5, "l": 5, "ratio": 16, "reference_series": 2, "fingers": 2, "pattern": "common_centroid_2d",
+              "rows": 8, "res_segments": 2, "res_rows": 2}
+    values.update(fields)
+    return MirrorDegen(**values)
+
+
+@pytest.mark.parametrize("rows", [2, 4, 8])
+def test_two_d_rows_are_point_symmetric(rows):
+    mirror = two_d(rows=rows)
+    plans = mirror.array_rows()
+    assert len(plans) == rows + 1
+    assert plans[rows // 2] == [("g", 2)]
+    for index in range(rows // 2):
+        assert plans[rows - index] == list(reversed(plans[index]))
+    for net in mirror.outputs:
+        places = [(index, slot) for index, plan in enumerate(plans) for slot, (name, _) in enumerate(plan)
+                  if name == net]
+        assert sum(fingers for plan in plans for name, fingers in plan if name == net) == mirror.units
+        # slot positions about the row's centre, and rows about the reference row
+        assert sum(slot - (len(plans[index]) - 1) / 2 for index, slot in places) == 0
+        assert sum(index - rows / 2 for index, _ in places) == 0
+
+
+def test_two_d_resistor_rows_share_every_resistor():
+    mirror = two_d()
+    (lower, lower_ends), (upper, upper_ends) = mirror.resistor_rows()
+    assert upper == list(reversed(lower))
+    assert lower.count("g") == mirror.ratio * mirror.res_segments // 2
+    assert all(lower.count(net) == 1 for net in mirror.outputs)
+    assert lower[0] is None and lower[-1] is None
+    assert lower_ends["d3a"] == ("s3a", "ms3a") and upper_ends["d3a"] == ("ms3a", "vss")
+    assert lower_ends["g"] == ("sref", "msref") and upper_ends["g"] == ("msref", "vss")
+
+
+@pytest.mark.parametrize("field, fields", [
+    ("rows", {"rows": 3}),
+    ("rows", {"rows": 6}),
+    ("rows", {"pattern": "ABBA", "rows": 2, "res_rows": 1}),
+    ("res_rows", {"res_rows": 3}),
+    ("res_rows", {"outputs": ("tail",), "rows": 2, "res_segments": 1, "res_rows": 2}),
+    ("rows", {"rows": 0}),
+])
+def test_two_d_refuses(field, fields):
+    with pytest.raises(ValueError, match=rf"^{field}:"):
+        two_d(**fields)
+
+
+def test_two_d_netlist_counts_every_resistor_row_dummy():
+    mirror = two_d()
+    lines = spice.netlist(mirror, "demo").splitlines()
+    assert sum(line.startswith("XRDUMMY") for line in lines) == 2 * mirror.res_rows * mirror.res_dummies
+    assert sum(line.startswith("XRref_") for line in lines) == mirror.ratio * mirror.res_segments
+    assert not any(line.startswith("XISO") for line in lines)
+
+
+@pytest.mark.parametrize("count", [3, 5, 9])
+def test_two_d_rows_placed_mirrored_about_the_reference(count):
+    ups = magic.array.orientations(count)
+    assert ups[count // 2]
+    assert all(ups[index] != ups[count - 1 - index] for index in range(count // 2))
+    mirror = two_d(rows=count - 1)
+    members = {"g": magic.row.Member("g", "g", "sref", ("nref",))}
+    members.update({net: magic.row.Member("g", net, mirror.source(net)) for net in mirror.outputs})
+    rows = [magic.row.MosRow(mirror.device, mirror.w, mirror.l, members, plan, 1, ["g", "vss"], gates_up=up)
+            for plan, up in zip(mirror.array_rows(), ups)]
+    centres, taps = magic.array.row_centres(rows, ups)
+    assert all(centres[index] == pytest.approx(-centres[count - 1 - index]) for index in range(count))
+    assert centres == sorted(centres)
+    assert taps
 
 
 def test_mirror_groups_name_devices_by_drain_and_source():

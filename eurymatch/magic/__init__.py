@@ -1,5 +1,5 @@
 from ..params import CapArray, CascodeStack, MirrorCascode, MirrorDegen, PairSplit, PrBias, PseudoRes, ResArray, Ring
-from . import caps, cascode, mirror, pair, pseudo, resistor, ring
+from . import array, caps, cascode, mirror, pair, pseudo, resistor, ring
 from .pair import MEMBERS as PAIR_MEMBERS
 from .pair import placement_rows
 

@@ -1,4 +1,5 @@
 from .. import kit
+from . import array
 from ..params import MirrorDegen
 from .draw import MARGIN, RING_GAP, WELL_OVER_TAP, Script, draw_ring, finish, ring_label_area
 from .row import DIFF_SHIFT, Member, MosRow, ResistorRow, Wiring, off_gate_straps
@@ -7,6 +8,8 @@ ROW_SPACE = 1.5          # MOS lanes to the resistor lanes
 
 
 def layout(params: MirrorDegen, name):
+    if params.pattern == "common_centroid_2d":
+        return array.layout(params, name), groups(params, name, params.rail)
     script = Script()
     script.start(name)
     wiring = Wiring(script)

@@ -125,6 +125,7 @@ class MosRow:
         self.members = members
         self.gate_nets = list(gate_nets)
         self.gates_up = gates_up
+        self.short_bars = False      # gate bars stop at their own track, not the farthest
         self.pitch = l + SD_EXTRA
 
         plan = Row(device, w, l, members, tuple(placements), dummies, tuple(gate_nets))
@@ -195,7 +196,10 @@ class MosRow:
             fingers = [index for index, owner in enumerate(self.places) if owner == place]
             bar_left = self.finger_x(fingers[0]) - half_gate
             bar_right = self.finger_x(fingers[-1]) + half_gate
-            script.paint("m1", bar_left, min(bar_near, bar_far), bar_right, max(bar_near, bar_far))
+            end = bar_far
+            if self.short_bars:
+                end = gate_y[self.members[self.fingers[fingers[0]]].gate] + sign * GATE_BAR_OVER
+            script.paint("m1", bar_left, min(bar_near, end), bar_right, max(bar_near, end))
             via1(script, (bar_left + bar_right) / 2, gate_y[self.members[self.fingers[fingers[0]]].gate])
 
         # dummy and isolation gates, strapped to the off rail's ring later

@@ -38,13 +38,25 @@ matched transistor row. The geometry check must catch it.""",
           '''        return (["dummy"] * dummies + fingers,
                 [None] * dummies + places,
                 [stripes[0]] * dummies + stripes)''')])
-make("tests/faults/mirror_missing_end_dummy.patch", """Deliberate test bug: the transistor row of the degenerated mirror loses the dummy fingers at its
-right end in the NMOS cells, and every other row keeps its dummies. The geometry check must catch it.""",
-     [(M, '''    lane_reach = mos.reach()[1]''', '''    if rail == "vss":
+A = "eurymatch/magic/array.py"
+make("tests/faults/mirror_missing_end_dummy.patch", """Deliberate test bug: the lowest transistor row of the 2-D degenerated mirror loses the dummy
+fingers at its right end in the NMOS cells, and every other row keeps its dummies. The geometry check must catch it.""",
+     [(A, """    for row in rows:
+        row.short_bars = True
+""", """    for row in rows:
+        row.short_bars = True
+    if rail == "vss":
         cut = params.dummies
-        mos.fingers, mos.places, mos.stripes = mos.fingers[:-cut], mos.places[:-cut], mos.stripes[:-cut]
-        mos.count -= cut
-    lane_reach = mos.reach()[1]''')])
+        low = rows[0]
+        low.fingers, low.places, low.stripes = low.fingers[:-cut], low.places[:-cut], low.stripes[:-cut]
+        low.count -= cut
+""")])
+make("tests/faults/mirror_row_copied.patch", """Deliberate test bug: the top row of the 2-D degenerated mirror repeats the bottom row instead of
+mirroring it, so the sinks that row holds are no longer centred in x. The geometry check must catch it.""",
+     [(PA, """        upper = [list(reversed(row)) for row in reversed(lower)]
+""", """        upper = [list(reversed(row)) for row in reversed(lower)]
+        upper[-1] = list(lower[0])
+""")])
 make("tests/faults/res_unmirrored.patch", """Deliberate test bug: the resistor array repeats its order of names block after block instead of
 mirroring it (ABCD ABCD in place of ABCD DCBA), so no resistor is centred. The geometry check must catch it.""",
      [(PA, '''        placed = mirrored_sequence(self.names, self.segments, self.pattern)
