@@ -64,12 +64,12 @@ contacts and metal1 alike, so the loop is open. The geometry check must catch it
     script.box(inner.left - RING_WIDTH, middle, inner.left, middle + 1.0)
     script.lines.append("erase")
 ''')])
-make("tests/faults/input_net_stub.patch", """Deliberate test bug: the capacitor array gains a metal2 plate 6 um high on the first top net
-(inn), under the bottom row of dummy units and across the array, which adds about a tenth to
+make("tests/faults/input_net_stub.patch", """Deliberate test bug: the capacitor array gains a metal2 plate 4 um high on the top net taken
+down (inn), under the bottom row of dummy units and across the array, which adds several percent to
 that net's extracted capacitance. The input-capacitance check must catch it.""",
      [(CA, '''    wiring.draw(content)
-''', '''    stub_y = kit.snap(-pitch_y + channel(len(order)) + PLATE_OVER_Y + params.l / 2)
-    script.paint("m2", content.left, stub_y - 3, content.right, stub_y + 3)
-    wiring.add(order[order.index(params.dummy_net) + 1], stub_y, content.left)
+''', '''    stub_y = kit.snap(-pitch_y + PLATE_OVER_Y + 2.0)
+    script.paint("m2", content.left, stub_y - 2, content.right, stub_y + 2)
+    wiring.add(down, stub_y, content.left)
     wiring.draw(content)
 ''')])
