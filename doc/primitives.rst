@@ -69,18 +69,50 @@ The second bench holds every source at 0.25 V and every drain at 0.38 V. Over 40
 Capacitor array (cap_array)
 ---------------------------
 
-The bench holds inn and inp at AC ground and drives 1 V at 1 kHz into one plate net at a time (in_n, out, in_p, fb_p), with the other three at AC ground. Cin/Cf of a side is the ratio of the two currents into its OTA-facing net, so the capacitance of the driven nets to ground does not enter it. In the preamplifier in_p and fb_p sit on vss, and the bench keeps them at AC ground while it reads the inverting side. An earlier version drove in_p together with in_n and fb_p together with out, and the 53.9 fF that extraction puts between in_p and inn then entered the inverting ratio (99.61 at tt).
+The array keeps its 10 um units on a pitch of 13.36 um across and 13.0 um up (8.66 um units on 12.02 um and 10.56 um in cap_array_small). Each unit takes its bottom plate (metal3) down through a via2 in the plate's right margin, 0.45 um from capm, to a metal2 track that runs under its own row. The plate covers the track, so no bottom-net track couples to inn or inp. The top plates stay on metal4. A unit on inn drops a stub to a metal4 track in the gap below its row, and a unit on inp raises one to a track in the gap above, so the 2.6 um gap between two rows holds one track of each and no stub crosses a track. Both sets of tracks start at the array's left edge and end on their own metal3 risers, the two nearest the array. A dummy ties its top plate to the generator's metal4 strap on its own bottom plate, so vss needs no track in the gaps.
+
+=========================  ================  ==========  ==========  ======
+cell                       box (um)          area (um2)  budget      aspect
+=========================  ================  ==========  ==========  ======
+cap_array, before          261.74 x 296.55   77,619      48,000      1.13
+cap_array                  261.74 x 182.05   47,650      48,000      1.44
+cap_array_small, before    52.38 x 64.19     3,362       2,500       1.23
+cap_array_small            52.38 x 43.39     2,273       2,500       1.21
+=========================  ================  ==========  ==========  ======
+
+The areas are those of ``make area``. Before, a channel of nine metal2 tracks ran under every row, and the vertical pitch was 21.1 um.
+
+The bench holds inn and inp at AC ground and drives 1 V at 1 kHz into one plate net at a time (in_n, out, in_p, fb_p), with the other three at AC ground. Cin/Cf of a side is the ratio of the two currents into its OTA-facing net, so the capacitance of the driven nets to ground does not enter it. In the preamplifier in_p and fb_p sit on vss, and the bench keeps them at AC ground while it reads the inverting side. An earlier version drove in_p together with in_n and fb_p together with out, and the 53.9 fF that extraction then put between in_p and inn entered the inverting ratio (99.61 at tt).
 
 =====================  ========  ==========  ==========
 figure                 tt        ss_1v1_85c  ff_1v3_0c
 =====================  ========  ==========  ==========
-Cin/Cf, inverting      99.73     99.76       99.69
-Cin/Cf, non-inverting  99.69     99.73       99.65
+Cin/Cf, inverting      99.79     99.82       99.77
+Cin/Cf, non-inverting  99.96     99.97       99.96
 =====================  ========  ==========  ==========
 
-The limit is 100 within 1 %. Over 40 seeds at tt the relative sigma of the inverting ratio is 0.046 %, against a limit of 0.2 %. Cin_n reads 21.60 pF and Cf_n 216.5 fF at tt on the extracted netlist (``signoff sim signoff/preamp.toml cap_array``), whose ratio is the 99.73 of the table. Each unit reads about 216 fF, of which 206 fF is the kit's model of a 10 um unit and 9.8 fF the fringe from the top plate to its own bottom plate, which extraction adds as wiring to every unit alike.
+The figures come from ``signoff sim signoff/preamp.toml cap_array --corner tt,ss_1v1_85c,ff_1v3_0c --samples 0``. The limit is 100 within 1 %. With the channels under the rows the same bench read 99.73, 99.76 and 99.69 inverting and 99.69, 99.73 and 99.65 non-inverting. The non-inverting ratio rose because the wiring between fb_p and inp fell from 10.58 fF to 9.91 fF, and that coupling adds to Cf_p.
 
-``make input-cap`` reads 1719.9 fF on inn and 1702.6 fF on inp, 1.01 % apart, against 5 %. Of inn's total, 990.6 fF goes to in_n (the top plates' fringe, which belongs to Cin) and 630.3 fF to vss (the dummy tracks beside every inn track and the dummy units). ``signoff extract signoff/preamp.toml cap_array`` takes about 3 s, the largest extraction of the project.
+Over 40 seeds at tt (``signoff sim signoff/preamp.toml cap_array --samples 40``) the relative sigma of the inverting ratio is 0.039 %, against a limit of 0.2 %. The same seeds gave 0.046 % on the earlier layout. The redraw changed the extracted netlist, so the seeds fall on other draws, and 40 samples estimate a sigma only within about 11 %. Cin_n reads 21.59 pF and Cf_n 216.3 fF at tt on the extracted netlist. Each unit reads about 216 fF, of which 206 fF is the kit's model of a 10 um unit and the rest mostly the fringe from the top plate to its own bottom plate, which extraction adds as wiring to every unit alike.
+
+``make input-cap`` reads 1485.8 fF on inn and 1490.1 fF on inp, 0.29 % apart, against 5 % (1.01 % before). ``signoff extract signoff/preamp.toml cap_array`` splits inn's total as follows.
+
+=========  ===========  ==========  ============================================
+net        before (fF)  after (fF)  what it is
+=========  ===========  ==========  ============================================
+in_n       990.6        984.3       the top plates' fringe, part of Cin_n
+out        10.5         10.3        Cf_n's own fringe and the wiring beside it
+inp        33.9         321.2       the inp tracks and plates beside inn's
+vss        630.3        105.6       substrate and dummies
+in_p       53.9         64.1        the tracks' fringe to in_p plates
+fb_p       0.8          0.4
+=========  ===========  ==========  ============================================
+
+The wiring on inn, all but its own capacitors' plates (in_n and out), is 491.3 fF, or 2.3 % of Cin_n against the 3 % budget (648 fF). On inp it is 497.1 fF (inn 321.2, vss 110.4, in_n 65.1, out 0.4). The channel layout put 718.8 fF on inn by the same count. The tracks also fringe onto the in_n plates of the row they run beside, which we estimate below at about 64 fF, like the in_p share. That part adds to Cin_n and is inside the 984.3 fF. Counted in, the wiring is about 555 fF, still inside the budget.
+
+The couplings that sit in parallel with Cf fell or held. inn to out is 10.29 fF (10.49 fF before), inp to fb_p 9.91 fF (10.58 fF), inn to fb_p 0.37 fF (0.81 fF) and inp to out 0.37 fF (0.38 fF). Most of the first two is each Cf unit's own top-plate fringe.
+
+The bottom nets now run under each other's plates, so extraction puts 528 fF between in_n and in_p (105 fF before) and 494 fF between in_n and vss (738 fF). In the preamplifier in_p sits on vss, so the input in_n carries about 1.02 pF to ground against 0.84 pF before. The microphone drives that load, and it does not enter Cin/Cf.
 
 Hand calculations
 -----------------
@@ -98,7 +130,7 @@ These are meant to catch a factor of 2 or a wrong sense, not to reproduce the la
 - Cascode sigma. 5.456 mV um over the 16 um2 of each cascode gives 1.36 mV, and at gm/I of 1/(n kT/q) with n = 1.3 each current varies by 4.1 %, and the sum of four by 2.0 %. The simulation gives 4.1 % for one device (``signoff sim signoff/preamp.toml cascode_stack_match --samples 40``) and 1.93 % for the sum.
 
 - Ratio sigma. The kit's MiM model varies each unit's capacitance by 0.0047 over the square root of its area in um2, 0.046 % for a 10 um unit. Cf is one unit and Cin a hundred, so the ratio varies by 0.046 % times the square root of 1.01, 0.047 %, against 0.046 % simulated.
-- Parasitics of the input nets. Each inn track runs 259 um under 12 rows, 3111 um in all, between two vss tracks at 0.4 um. With the kit's metal2 figures (magic/sky130A.tech, extract section) the sidewall capacitance (50 aF/um at 0.3 um, about 37.5 aF/um at 0.4 um) gives 233 fF to vss, the area capacitance (17.5 aF/um2) 22 fF and the fringe of both edges (37.8 aF/um each, taken unshielded) 235 fF. The 101 metal3 stubs (5.2 um each, 41 aF/um of fringe per edge) add 46 fF, and the riser about 19 fF to the vss riser beside it. The sum, 555 fF, is 12 % under the 630 fF that extraction puts between inn and vss. The hand count leaves out the top plates' fringe over the dummy units.
+- Parasitics of the input nets. Each of the 12 inn tracks is 253.6 um of metal4, 0.3 um wide, 3043 um in all, and 11 of them run beside an inp track at 0.8 um. With the kit's metal4 figures (magic/sky130A.tech, extract section) the sidewall capacitance (94 aF/um at 0.57 um, 67 aF/um at 0.8 um) gives 187 fF from track to track. Each track also faces the edges of the other net's top plates across 0.995 um (53.8 aF/um), 101 plates of 9.61 um on each side, 105 fF, and the two metal3 risers run 131.6 um side by side at 0.4 um (74 aF/um), 10 fF. That makes 301 fF between inn and inp, against 321 fF extracted. To the substrate the tracks add 8 fF of area (8.42 aF/um2) and, with one edge's fringe taken as unshielded (36.7 aF/um), 112 fF, and the riser 13 fF, 133 fF against the 106 fF extracted on vss. The metal4 fringe onto the metal3 plates (70.5 aF/um), counted in full along the 1186 um of in_p plate that the inn tracks pass, is 84 fF against 64 fF extracted. The sum, 518 fF, is 5 % over the 491 fF extracted. The hand count leaves out the shielding of the fringe by the plates and the other track, the stubs, the inn riser's coupling to the dummy column beside it, and the crossings of the tracks over and under the other risers.
 
 Branch starvation
 -----------------

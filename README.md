@@ -67,7 +67,7 @@ The pseudo-resistors are drawn one column per pair. A column stacks, from the bo
 
 The conductance row is met on the extracted netlist at the three corners. The odd-symmetry row is not. At 400 mVpp the output drifts by 17 mV to 34 mV on the extracted netlists, once each transistor has its own junctions back and each well's capacitance is counted once, where the schematic drifts by 6 mV to 20 mV (study/pseudo_res/extracted.rst, signoff/pending, design review PRR-1 and PRR-5). The circuit and its study, with the cases it still fails, are in study/pseudo_res.
 
-In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.74 pF between in_n and vss, substrate and dummy tracks together). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each row's units take their plates down to metal2 tracks under the row, and every inn or inp track runs between two tracks of vss, so no other signal couples to it, and both start at the array's left edge, so the two nets have the same wiring. The feedback nets out and fb_p take the outermost tracks.
+In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.49 pF between in_n and vss and 0.53 pF between in_n and in_p, whose tracks run under each other's plates). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each unit takes its bottom plate down through a via2 beside its capm to a metal2 track under its own row, where the plate shields the track from the top plates. The top plates stay on metal4. A unit on inn drops to a track in the gap below its row and a unit on inp rises to one in the gap above, so each gap holds one track of each net and no stub crosses a track. Both sets of tracks start at the array's left edge, so the two nets have the same wiring, and a dummy ties its top plate to its own bottom plate. cap_array_small is drawn the same way with its one top net.
 
 `make input-cap` extracts cap_array with `signoff extract` and runs eurymatch.input_cap on the netlist. It sums the capacitors that extraction adds on inn and on inp, leaves the drawn MiM units out, prints both totals and fails when they differ by more than 5 % of the larger. CI runs it after sign-off.
 
