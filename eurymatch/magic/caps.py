@@ -2,7 +2,7 @@ from .. import kit
 from ..params import CapArray
 from ..spice import cap_ports
 from .block import CAP_GAP, PLATE_OVER, PLATE_OVER_Y, TOP_INSIDE_Y, TOP_STUB, TOP_STUB_X, via3
-from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, RISER, Box, Script, draw_ring, finish, generator, via1, via2
+from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, Box, Script, draw_ring, finish, generator, via1, via2
 from .row import LANE_PITCH, Wiring
 
 # MIM GENERATOR GEOMETRY
