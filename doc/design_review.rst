@@ -280,7 +280,7 @@ The plan's Area table came out of a review of the first budgets, whose rows AR-1
    * - AR-3
      - medium
      - The first budgets left the OTA's children summing to its whole box and the preamplifier's children over its box, with nothing for routing.
-     - Each parent keeps at least 10 % of its box for routing and rings (ota 26,500 um2, preamp children 88,000 um2). Six cells are over their budgets today and are listed in signoff/pending under eurymatch:area.
+     - Each parent keeps at least 10 % of its box for routing and rings (ota 26,500 um2, preamp children 88,000 um2). Six cells were over their budgets when the report was added. The 2-D mirrors brought mirror_degen to 4,435 um2, and the capacitor arrays' routing in the gaps between rows brought cap_array to 47,650 um2 and cap_array_small to 2,273 um2. mirror_degen_tail (7,594 um2), pseudo_res and pr_bias stay over and are listed in signoff/pending under eurymatch:area.
      - ``make area`` in CI (eurymatch/area.py, tests/test_area.py). It prints every cell's box, area, aspect ratio, fill and budget from the built GDS and fails a cell over its budget, or over an aspect ratio of 3, that signoff/pending does not list.
 
 Review of the OTA and bias cell

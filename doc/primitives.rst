@@ -17,7 +17,7 @@ M3a current at 0.6 V         0.4714 uA 0.4709 uA   0.4715 uA
 compliance, each sink        -1.93 %   -1.73 %     -2.21 %
 ===========================  ========  ==========  ==========
 
-The four sinks agree in compliance to the fourth digit. The relative sigma over 40 seeds is 0.77 % (M3a), 0.84 % (M3b), 0.80 % (M4a) and 1.01 % (M4b).
+The four sinks agree in compliance to the fourth digit. The relative sigma over 40 seeds is 1.26 % (M3a), 1.23 % (M3b), 1.14 % (M4a) and 1.48 % (M4b) (``signoff sim signoff/preamp.toml mirror_degen --corner tt``). The one-row cell with 0.69 um resistors read 0.77 %, 0.84 %, 0.80 % and 1.01 %. The rise is the narrower degeneration resistors of the 2-D cell (see Layout of the mirrors), and the current and compliance figures above are the same to the fourth digit before and after.
 
 Tail (mirror_degen_tail)
 ------------------------
@@ -32,7 +32,30 @@ compliance                     -1.54 %   -1.55 %     -1.59 %
 compliance at 0 C              -1.54 %   -1.50 %     -1.59 %
 =============================  ========  ==========  ==========
 
-The relative sigma of the tail current over 40 seeds is 1.05 %.
+The relative sigma of the tail current over 40 seeds is 1.15 % (``signoff sim signoff/preamp.toml mirror_degen_tail --corner tt``), 1.05 % on the one-row cell. The table above is from ``signoff sim signoff/preamp.toml mirror_degen_tail --corner tt,ss_1v1_85c,ff_1v3_0c --samples 0`` on the 2-D cell and agrees with the one-row cell to the fourth digit.
+
+Layout of the mirrors
+---------------------
+
+Both mirrors are 2-D common-centroid arrays (pattern common_centroid_2d). The reference stack is a row of its own in the middle. Below it lie rows // 2 rows of output placements, and above it the same rows again, each reversed in x and at the same distance from the centre, so every output is point-symmetric about the reference. The placements cycle through the outputs in ABBA order, so each sink of mirror_degen appears in four rows, twice left of centre and twice right. The parameter object refuses a row count that cannot fill the lower rows equally or mirror them.
+
+- Rows face in pairs with their gates towards each other. Both gate lines of a pair share one off track (vss or vdd) between their g tracks, and every dummy and isolation gate is strapped to it with a 1 um strap, so no strap needs the ring.
+- Source and drain tracks run over the diffusion, and the nets' metal3 risers stand over the array. Nets shared with the resistors (sref and each source) rise in a column between the two blocks.
+- Tap strips lie between rows placed back to back and below the reference row (above it too when there are only two output rows), which keeps every diffusion within the 15 um of the latch-up rules.
+- The resistors go beside the transistors, or below them where that gives the smaller box. In mirror_degen they are two rows, the upper the lower reversed, and each resistor runs through a middle net from its half in the lower row to its half in the upper one.
+
+To fit mirror_degen into its budget the degeneration moved from 0.69 um to 0.35 um segments of 14.3 um, which read the same 105.4 kOhm per segment at tt as 33.4 um at 0.69 um (ngspice op on the combined library). The tail keeps 0.69 um segments, because at 0.35 um its sigma read 2.06 % against the 2 % row.
+
+==========================  ==========================  ==========================  ======  =====
+cell                        one row (um2, aspect)       2-D (um2, aspect)           budget  fill
+==========================  ==========================  ==========================  ======  =====
+mirror_degen                18,955, 4.40                4,435, 1.09                 4,500   33.8 %
+mirror_degen_tail           11,610, 8.95                7,594, 1.08                 6,000   43.5 %
+mirror_degen_small          -                           3,319, 1.02                 4,500   24.1 %
+mirror_degen_tail_small     -                           4,769, 1.72                 6,000   44.0 %
+==========================  ==========================  ==========================  ======  =====
+
+The figures are from ``make area``. mirror_degen_tail stays over its budget and is listed in signoff/pending with the reason. The second sizes have half the ratio (8 and 32), four output rows each, and no benches of their own. drc, lvs and pex pass on all four in sign-off, and ``make check`` passes their geometry. The planted fault mirror_row_copied makes the top row of mirror_degen a copy of the bottom row instead of its mirror, and ``make check`` reports a centroid mismatch of 3.97 um in x for the two sinks of that row.
 
 At ss, 1.1 V and 0 C, ``signoff sim signoff/preamp.toml mirror_degen_tail --corner ss_1v1_85c --at temp=0 --at headroom=H`` gives -1.50 % at 0.2 V of headroom, -2.24 % at 0.162 V (the headroom at vref = 0.4 V with the input pair's simulated Vsg of 0.538 V, design review MR-1) and -4.99 % at 0.12 V.
 
@@ -122,7 +145,7 @@ These are meant to catch a factor of 2 or a wrong sense, not to reproduce the la
 - Resistance at tt. Two segments of 33.4 um at 0.69 um are 96.8 squares, which at 2000 ohm per square is 193.6 kOhm. The kit's own equation narrows the body to w - 0.056 um, shortens it by 0.059 um and adds 92.1 ohm per head, which gives 210.72 kOhm against the 210.71 kOhm simulated. With 2300 and 1700 ohm per square the same equation gives 242.27 and 179.17 kOhm.
 - Mirror ratio. A reference of two units in series is half a unit, so eight units per sink give 16 x 29.7 nA = 0.475 uA, and 32 units give 64 x 25 nA = 1.600 uA for the tail. The sinks read 0.8 % low and the tail 4.2 % low. The two-unit stack is not exactly a unit of twice the length, so the bias cell sets its reference currents for the currents it needs.
 - Resistor sigma. The kit's coefficient of 4.64 % um over the body area (0.69 um x 66.8 um) gives 0.68 %, against 0.69 % to 0.84 % simulated.
-- Sink and tail sigma. sigma(I)/I = sqrt((gm/I sigma_Vt)^2 / (1 + gm R)^2 + (gm R / (1 + gm R))^2 sigma_R^2), taken once for the output and once for the reference, with 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, gm/I of 25.5 per volt (sinks) and 18.1 per volt (tail) from study/mirror_degen, and 0.1 V and 0.05 V of degeneration. That gives 0.80 % per sink (0.55 % of it from the reference devices, which move all four sinks together) and 1.22 % for the tail, against 0.77 % to 1.01 % and 1.05 % simulated.
+- Sink and tail sigma. sigma(I)/I = sqrt((gm/I sigma_Vt)^2 / (1 + gm R)^2 + (gm R / (1 + gm R))^2 sigma_R^2), taken once for the output and once for the reference, with 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt, gm/I of 25.5 per volt (sinks) and 18.1 per volt (tail) from study/mirror_degen, and 0.1 V and 0.05 V of degeneration. The sinks' resistors are now 0.35 um by 14.3 um, so a sink's own resistor (two segments, 10.0 um2) varies by 1.47 % and the reference's (32 segments) by 0.37 %. That gives 1.25 % per sink (1.09 % from its own devices, 0.55 % from the reference devices and 0.26 % from the reference resistor, which move all four sinks together) and 1.22 % for the tail, against 1.14 % to 1.48 % and 1.15 % simulated. With the earlier 0.69 um resistors the same formula gave 0.80 % per sink, against 0.77 % to 1.01 %.
 - Compliance. study/mirror_degen simulated the sinks at their present size as plain schematic decks and read -1.92 %, -1.71 % and -2.20 % at the three corners, against -1.93 %, -1.73 % and -2.21 % here. That is a second simulation of the same figure on another netlist. The tail was changed after that study and has no second simulation.
 
 - Output resistance of the cascode load. (gm10 + gmb10 + gds10 + gds8) / (gds10 gds8) with the operating point at tt (gm10 2.83 uS, gmb10 0.68 uS, gds10 69.6 nS, gds8 40.7 nS) gives 1278 MOhm, against 1271 MOhm simulated on the schematic and 1270 MOhm on the extracted netlist (study/mirror_cascode/hand.cir).
@@ -135,6 +158,6 @@ These are meant to catch a factor of 2 or a wrong sense, not to reproduce the la
 Branch starvation
 -----------------
 
-Each folded branch carries 0.15 uA, which is what is left of one side's two sinks (0.95 uA) after its two input halves (0.8 uA). With the hand sigmas above, the two sinks of one side vary by 6.5 nA (5.3 nA common through the reference, 2.7 nA from each sink on its own) and half of the tail by 9.7 nA. One side's branch then varies by 11.7 nA, and four sigma is 47 nA, under a third of the branch current. The bias cell's own reference currents add to this and are not in it (design review MR-3).
+Each folded branch carries 0.15 uA, which is what is left of one side's two sinks (0.95 uA) after its two input halves (0.8 uA). With the hand sigmas above, the two sinks of one side vary by 9.3 nA (5.8 nA common through the reference, 5.2 nA from each sink on its own) and half of the tail by 9.7 nA. One side's branch then varies by 13.4 nA, and four sigma is 54 nA, about a third of the branch current (47 nA with the earlier resistors). The bias cell's own reference currents add to this and are not in it (design review MR-3).
 
 Not measured here: the ss and ff mismatch sections, process Monte Carlo, the spread of the bias cell's reference currents, noise, and the length-of-diffusion and well-proximity terms, which extraction does not carry.

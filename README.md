@@ -32,6 +32,8 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | res_array_wide | the same primitive at the second width, two matched resistors at w 2.85 um, each two 20 um segments in series, ABBA order, one dummy per end | rw1a rw1b rw2a rw2b vss |
 | mirror_degen | NMOS sinks M3a, M3b, M4a and M4b with their degeneration, and the diode-connected reference | g d3a d3b d4a d4b vss |
 | mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
+| mirror_degen_small | the sink mirror at ratio 8, four output rows | g d3a d3b d4a d4b vss |
+| mirror_degen_tail_small | the tail mirror at ratio 32, four output rows | g tail vdd vss |
 | pseudo_res | both feedback pseudo-resistors, each two back-to-back pfet_01v8_lvt pairs (W 1 um, L 10 um) with a buffered well, a replica level shift of 20 element units, a 1 pF hold capacitor and centring MiM capacitors (study/pseudo_res). One column per pair, in the order n1 p1 p2 n2, the right half the mirror image of the left | out inn ref inp vn vp vbc vdd vss |
 | mirror_cascode | high-swing PMOS cascode load of the folded branches: sources M7 and M8 (4 fingers of W 2 um, L 4 um each, ABBA), cascodes M9 and M10 (4 fingers of W 2 um, L 1 um each, ABBA) and the bias diode M13 (W 0.42 um, L 12 um), 150 nA per branch with 25 nA into M13 | in out vcp vdd vss |
 | mirror_cascode_half | the same load with half the fingers (2 of each device), one finger per place | in out vcp vdd vss |
@@ -55,11 +57,12 @@ The two mirrors were sized in study/mirror_degen at tt, with the reference curre
 | reference | 2 units in series, 29.7 nA into g | 2 units in series, 25 nA out of g |
 | current ratio | 16 | 64 |
 | output current at tt | 0.471 uA per sink | 1.533 uA |
-| degeneration per output | two 33.4 um segments, 210.7 kOhm, 0.10 V | one 9.9 um segment, 31.2 kOhm, 0.05 V |
+| degeneration per output | two 14.3 um segments at w 0.35 um, 210.7 kOhm, 0.10 V | one 9.9 um segment at w 0.69 um, 31.2 kOhm, 0.05 V |
 | reference resistor | 32 segments, 3.37 MOhm | 64 segments, 2.0 MOhm |
-| transistor row | A B C D D C B A ref A B C D D C B A, 2 fingers per place, 2 dummies per end | 16 places of the tail, ref, 16 places, 2 dummies per end |
+| transistor rows | 8 rows of two places (2 fingers each) and the reference row in the middle, 1 dummy per row end | 4 rows of four places and the reference row in the middle, 1 dummy per row end |
+| resistors | two rows beside the transistors, each half of every resistor | one row below the transistors |
 
-A mirror keeps one diffusion per row. Where two neighbouring places would share a stripe on different nets (two sink sources, or the reference drain and a sink source), one isolation finger with its gate on the off rail (vss, or vdd in the tail) separates them. The schematic lists these fingers too, counted from the same placement. The sink mirror has 14 and the tail 2. The resistor segments form a second row below the transistors, the outputs' segments at the ends and the reference's in the middle, one dummy segment per end. In mirror_degen_tail the resistors sit inside the n-well ring, so their substrate terminal is vdd.
+Both mirrors are 2-D common-centroid arrays (doc/primitives.rst, Layout of the mirrors). The reference is a row of its own in the middle, and each output row below it comes back above it reversed in x at the same distance, so every output is point-symmetric about the reference. Each row is one diffusion. Where two neighbouring places would share a stripe on different nets (two sink sources), one isolation finger with its gate on the off rail (vss, or vdd in the tail) separates them. The schematic lists the dummies and isolation fingers too, counted from the same row plans. The outputs' resistor segments sit at the ends of each resistor row and the reference's in the middle, one dummy segment per end. In mirror_degen_tail the resistors sit inside the n-well ring, so their substrate terminal is vdd. mirror_degen_small and mirror_degen_tail_small are second sizes with half the ratio.
 
 The two-unit references read low against an exact ratio, by 0.8 % in the sinks and 4.2 % in the tail (doc/primitives.rst), so the bias cell sets its reference currents for the currents it needs. The two references together draw 0.055 uA of the plan's 0.2 uA bias row.
 
@@ -88,7 +91,7 @@ To size the OTA, print the windows, the supply current with the kit's temperatur
 | matched groups | eurymatch.magic | build/gds/CELL.json |
 | layout | Magic in batch | build/mag/CELL.mag, build/gds/CELL.gds |
 
-eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring, pseudo) on a shared core in row.py. eurymatch/rows.py holds the placement of a transistor row (its fingers, dummies and isolation fingers), which the layout and the schematic writer both read. block.py stacks rows into sections, each inside its own tap ring, and places MiM units with their plates taken down to metal2 tracks. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
+eurymatch.magic holds one module per primitive (pair, resistor, mirror, ring, pseudo) on a shared core in row.py, and array.py draws the 2-D mirrors. eurymatch/rows.py holds the placement of a transistor row (its fingers, dummies and isolation fingers), which the layout and the schematic writer both read. block.py stacks rows into sections, each inside its own tap ring, and places MiM units with their plates taken down to metal2 tracks. The core places a sequence of kit generator fingers (or resistor segments) as one row with its end dummies, joins the source and drain stripes to metal2 tracks over the diffusion where they fit and in lanes beside it otherwise, and carries every net to a metal3 riser or to the ring it is tied to. draw.py holds the drawing helpers and the rings.
 
 The build runs eurymatch.geometry on every GDS. It extracts nets from the GDS labels with KLayout and fails the build when the centroids of the members of a matched group are more than one 5 nm grid step apart, when a matched row does not end in a dummy at both ends, or when a guard ring is not one closed loop of tap and metal1 on its own net around the group. A transistor member is told apart by its gate and drain nets, and by its source net where the group file gives one (the mirrors, whose devices share the gate). A resistor member is the series chain of res_xhigh_po bodies between its two terminal nets. A capacitor member is the set of MiM units whose top and bottom plates are on the nets it names, and its centroid is taken over the units' capm. Every capacitor group must also sit inside a complete ring of dummy units, one grid step outside its units on all four sides, with both plates of each dummy on the group's dummy net.
 
