@@ -314,3 +314,9 @@ A reader with no part in the design was given the plan, the locked specification
      - ``python -m eurymatch.sizing --tc-check`` and the existing pending row. The review's figures are from its own decks and were not rerun here.
 
 The reader found these sound: the supply current (1.78 uA to 3.30 uA over the points on the op bench), vref (0.411 V to 0.492 V, and with 40 seeds at ss, 1.1 V, 0 C the largest sample 0.494 V), the offset over 40 seeds with tc (|mean| + 3 sigma 3.28 mV at tt, 3.35 mV at both ss, 1.1 V, 0 C points, lowest folded branch 50.3 nA), the open loop at all seven points (a0 99.3 dB to 101.7 dB, phase margin 72.4 deg to 79.6 deg with the bench's 1 TOhm path), the closed loop with both input networks (39.99 dB at 1 kHz, f_upper 21.4 kHz to 55.2 kHz, PSRR 66.9 dB to 72.6 dB, noise 7.1 uVrms to 8.6 uVrms), start-up at three crossings, and the folded-node devices (least Vds 129 mV on a cascode, 134 mV on a sink). It did not check THD, drift, extracted parasitics, process Monte Carlo, mismatch at ff or 85 C, the timer, the loading of vref and ipr by pr_bias, or the libs.tech/ngspice models.
+
+The tail mirror stays over its 6,000 um2 budget after the 2-D redraw. These attempts were recorded on the built cell (``make area`` and ``signoff sim signoff/preamp.toml mirror_degen_tail --corner tt``):
+
+- One row of 0.35 um resistor segments (4.26 um long, the same 31 kOhm) below the 2-D transistors. 7,121 um2, but the tail sigma read 2.06 % against the 2 % row, so it was not kept.
+- The same with the 0.69 um segments of the one-row cell. 7,594 um2 and 1.15 % sigma, the present cell.
+- Output and reference from equal units, 8 in parallel and 8 in series, 16 segments of 0.35 um by 34 um beside the array. Estimated from the row code's pitches at about 6,400 um2 and not built. The 2-D transistors with their n-well ring and substrate ring already take about 5,400 um2.
