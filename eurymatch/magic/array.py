@@ -40,7 +40,7 @@ class Routing:
     def blocks(self, net):
         return {block for *_, block in self.tracks[net]}
 
-    def draw(self, script, riser_x, inner, ports):
+    def draw(self, script, riser_x, inner):
         """Risers at riser_x, each track run to its riser, and the rail tracks onto the ring band on
         their block's outer side. Returns the label area of every riser."""
         areas = {}
@@ -208,7 +208,7 @@ def layout(params: MirrorDegen, name):
         tap_strip(script, tap, y, devices.left, devices.right)
         via1(script, devices.left + 1.0, y)
         routing.tracks[rail].append((y, devices.left + 0.5, devices.left + 1.5, "devices"))
-    areas = routing.draw(script, riser_x, inner, ["g", *params.outputs])
+    areas = routing.draw(script, riser_x, inner)
 
     # ports, and labels on the sources so that the geometry check can name them
     for net in ["g", *params.outputs]:
