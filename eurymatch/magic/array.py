@@ -194,15 +194,7 @@ def layout(params: MirrorDegen, name):
         riser_x = {}
     riser_x.update(riser_positions(over_devices, -(len(over_devices) - 1) * RISER_PITCH / 2))
 
-    # rings: the substrate ring alone for NMOS, inside it an n-well ring on vdd for PMOS
-    inner = content.grow(MARGIN)
-    if rail == "vdd":
-        well = draw_ring(script, "n", inner).grow(WELL_OVER_TAP)
-        script.paint("nwell", well.left, well.bottom, well.right, well.top)
-        sub_inner = well.grow(RING_GAP)
-    else:
-        sub_inner = inner
-    outer = draw_ring(script, "p", sub_inner)
+    inner, sub_inner, outer = mirror_rings(script, rail, content)
     tap = "p" if rail == "vss" else "n"
     for y in taps:
         tap_strip(script, tap, y, devices.left, devices.right)
@@ -210,12 +202,29 @@ def layout(params: MirrorDegen, name):
         routing.tracks[rail].append((y, devices.left + 0.5, devices.left + 1.5, "devices"))
     areas = routing.draw(script, riser_x, inner)
 
-    # ports, and labels on the sources so that the geometry check can name them
+    mirror_ports(script, params, areas, inner, sub_inner)
+    return finish(script, name, outer)
+
+
+def mirror_rings(script, rail, content):
+    """The substrate ring alone for NMOS, inside it an n-well ring on vdd for PMOS. Returns the inner
+    box of the inner ring, that of the substrate ring, and the outer box."""
+    inner = content.grow(MARGIN)
+    if rail == "vdd":
+        well = draw_ring(script, "n", inner).grow(WELL_OVER_TAP)
+        script.paint("nwell", well.left, well.bottom, well.right, well.top)
+        sub_inner = well.grow(RING_GAP)
+    else:
+        sub_inner = inner
+    return inner, sub_inner, draw_ring(script, "p", sub_inner)
+
+
+def mirror_ports(script, params, areas, inner, sub_inner):
+    """Ports, and labels on the sources so that the geometry check can name them."""
     for net in ["g", *params.outputs]:
         script.port(net, "m3", areas[net])
-    if rail == "vdd":
+    if params.rail == "vdd":
         script.port("vdd", "m1", ring_label_area(inner))
     script.port("vss", "m1", ring_label_area(sub_inner))
-    for net in [*stack[:-1], *(params.source(net) for net in params.outputs)]:
+    for net in [*params.reference_nets()[:-1], *(params.source(net) for net in params.outputs)]:
         script.label(net, "m3", areas[net])
-    return finish(script, name, outer)

@@ -1,7 +1,7 @@
 from .. import kit
-from . import array
 from ..params import MirrorDegen
-from .draw import MARGIN, RING_GAP, WELL_OVER_TAP, Script, draw_ring, finish, ring_label_area
+from . import array
+from .draw import Script, finish
 from .row import DIFF_SHIFT, Member, MosRow, ResistorRow, Wiring, off_gate_straps
 
 ROW_SPACE = 1.5          # MOS lanes to the resistor lanes
@@ -33,26 +33,10 @@ def layout(params: MirrorDegen, name):
     content = content.union(resistors.draw(script, wiring, -(ROW_SPACE / 2 + resistors.reach(1))))
     content = wiring.draw(content)
 
-    # rings: the substrate ring alone for NMOS, inside it an n-well ring on vdd for PMOS
-    inner = content.grow(MARGIN)
-    if rail == "vdd":
-        well = draw_ring(script, "n", inner).grow(WELL_OVER_TAP)
-        script.paint("nwell", well.left, well.bottom, well.right, well.top)
-        sub_inner = well.grow(RING_GAP)
-    else:
-        sub_inner = inner
-    outer = draw_ring(script, "p", sub_inner)
+    inner, sub_inner, outer = array.mirror_rings(script, rail, content)
     off_gate_straps(script, off_gates, inner)
     wiring.draw_ties({ring: inner})
-
-    # ports, and labels on the sources so that the geometry check can name them
-    for net in ["g", *params.outputs]:
-        script.port(net, "m3", wiring.areas[net])
-    if rail == "vdd":
-        script.port("vdd", "m1", ring_label_area(inner))
-    script.port("vss", "m1", ring_label_area(sub_inner))
-    for net in [*params.reference_nets()[:-1], *(params.source(net) for net in params.outputs)]:
-        script.label(net, "m3", wiring.areas[net])
+    array.mirror_ports(script, params, wiring.areas, inner, sub_inner)
     return finish(script, name, outer), groups(params, name, rail)
 
 
