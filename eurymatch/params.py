@@ -542,134 +542,180 @@ class CapArray(Primitive):
 
 @dataclass(frozen=True, kw_only=True)
 class PseudoRes(Primitive):
-    """Both feedback pseudo-resistors: back-to-back pfet pairs with buffered wells and replica level shifts.
+    """Both feedback pseudo-resistors, each one back-to-back pfet pair with followed wells and a replica level shift.
 
-    w and l size one element. In each pair the replica Q is replica elements, the buffer is a
-    follower and a matched diode of follow_w by follow_l, fed by source PMOS units and drained
-    by buffer NMOS units behind a cascode, and the level-shift loop is sink NMOS units, a stack
-    of load PMOS units and common gate devices of gate_w by gate_l. Current units are unit_w by
-    unit_l. Each pair's gate holds hold MiM units of cap_w to the well, and each end of a pair
-    one MiM of centre_w to the common source.
+    w and l size one unit element. Each element of a pair is series units in series, and the replica
+    is replica units in parallel in a well of its own. Two identical followers of the common source
+    m drive the elements' well and the replica's well: a follower and a copy diode of follow_w by
+    follow_l from a source on vp, whose drain diode and sink of mirror_w by mirror_l set the copy's
+    current equal to the follower's, with a cascode on vbc. The level shift holds the replica at a
+    sink on vn against a stack of load devices on vp, closed through a common-gate device on vbc.
+    The gate holds hold MiM units of cap_w to the elements' well, and the common source a MiM of
+    centre_w to the pair's second end and one of centre_first to its first end.
     """
 
     device: str = "pfet_01v8_lvt"
-    pairs: int = 2
-    replica: int = 20
-    follow_w: float = 10.0
-    follow_l: float = 10.0
-    source: int = 8
-    buffer: int = 40
-    sink: int = 4
+    w: float = 0.42
+    l: float = 4.2
+    series: int = 2
+    replica: int = 32
+    replica_rows: int = 4
+    follow_w: float = 1.0
+    follow_l: float = 8.0
+    source_w: float = 0.84
+    source_l: float = 8.0
+    mirror_w: float = 2.0
+    mirror_l: float = 8.0
+    cascode_w: float = 2.0
+    cascode_l: float = 0.5
+    cascode_fingers: int = 2
+    shift_w: float = 4.0
+    shift_l: float = 20.0
+    common_w: float = 1.0
+    common_l: float = 10.0
+    load_w: float = 0.42
+    load_l: float = 8.0
     load: int = 5
-    common: int = 8
-    hold: int = 5
-    unit_w: float = 1.0
-    unit_l: float = 20.0
-    gate_w: float = 1.0
-    gate_l: float = 4.0
+    hold: int = 1
     cap_w: float = 10.0
-    centre_w: float = 6.0
-    row_units: int = 10          # most buffer NMOS units in one row
+    centre_w: float = 2.0
+    centre_first: float = 2.15
+
+    SIDES = (("n1", "out", "inn"), ("p1", "ref", "inp"))
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("pfet_01v8_lvt",), "the element of a pseudo-resistor")
-        for name in ("pairs", "replica", "source", "buffer", "sink", "load", "common", "hold", "row_units"):
+        for name in ("series", "replica", "replica_rows", "cascode_fingers", "load", "hold"):
             _positive_int(name, getattr(self, name))
-        _snap_fields(self, ("follow_w", "follow_l", "unit_w", "unit_l", "gate_w", "gate_l", "cap_w", "centre_w"))
-        _check_mos("pfet_01v8_lvt", self.follow_w, self.follow_l, ("follow_w", "follow_l"))
-        _check_mos("pfet_01v8_lvt", self.unit_w, self.unit_l, ("unit_w", "unit_l"))
-        _check_mos("nfet_01v8_lvt", self.unit_w, self.unit_l, ("unit_w", "unit_l"))
-        _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
-        _check_size("cap_mim_m3_1", self.cap_w, self.cap_w, ("cap_w", "cap_w"))
-        _check_size("cap_mim_m3_1", self.centre_w, self.centre_w, ("centre_w", "centre_w"))
+        sizes = ("follow_w", "follow_l", "source_w", "source_l", "mirror_w", "mirror_l", "cascode_w", "cascode_l",
+                 "shift_w", "shift_l", "common_w", "common_l", "load_w", "load_l", "cap_w", "centre_w", "centre_first")
+        _snap_fields(self, sizes)
+        pfet, nfet = "pfet_01v8_lvt", "nfet_01v8_lvt"
+        for device, prefix in ((pfet, "follow"), (pfet, "source"), (nfet, "mirror"), (nfet, "cascode"),
+                               (nfet, "shift"), (nfet, "common"), (pfet, "load")):
+            _check_mos(device, getattr(self, f"{prefix}_w"), getattr(self, f"{prefix}_l"), (f"{prefix}_w", f"{prefix}_l"))
+        for name in ("cap_w", "centre_w", "centre_first"):
+            _check_size("cap_mim_m3_1", getattr(self, name), getattr(self, name), (name, name))
         _units_only(self, "pseudo_res")
+        if self.replica % self.replica_rows or (self.replica // self.replica_rows) % 2:
+            _refuse("replica_rows", f"{self.replica} replica units in {self.replica_rows} rows do not give an even "
+                    "count in every row, so a row would not end on the replica's well")
+        if self.replica_rows % 2:
+            _refuse("replica_rows", f"{self.replica_rows} rows do not pair into sections of two")
 
-    def pair_nets(self, node):
-        nets = {suffix: f"{node}{suffix}" for suffix in ("m", "g", "w", "y", "d", "x")}
-        nets["loads"] = tuple(f"{node}l{step}" for step in range(1, self.load))
+    def nets(self, side):
+        """Nets of one side's pair, by role."""
+        names = ("m", "g", "w", "q", "d", "yw", "zw", "xw", "yq", "zq", "xq")
+        nets = {role: f"{side}{role}" for role in names}
+        nets["first"] = tuple(f"{side}a{step}" for step in range(1, self.series))
+        nets["second"] = tuple(f"{side}b{step}" for step in range(1, self.series))
+        nets["loads"] = tuple(f"{side}l{step}" for step in range(1, self.load))
         return nets
 
-    def pair_sections(self, node, first, second):
-        """Sections of one pair from the bottom up: buffer sinks, cascodes, level-shift sink, PMOS
-        sources, the buffer's follower and diode, and the elements with their replica."""
-        net = self.pair_nets(node)
-        m, g, well, y, d, x = (net[key] for key in ("m", "g", "w", "y", "d", "x"))
+    def element_rows(self, side, first, second):
+        """The two elements, each a row of series units from one end to m."""
+        net = self.nets(side)
+        rows = []
+        for name, end, through in (("e1", first, net["first"]), ("e2", second, net["second"])):
+            rows.append(Row(self.device, self.w, self.l, {name: Member(net["g"], net["m"], end, through)},
+                            ((name, self.series),), 1, (net["g"],)))
+        return rows
+
+    def element_sections(self, side, first, second):
+        """The elements of the inverting side share one section; the other side's sit in two, above and below."""
+        net = self.nets(side)
+        rows = self.element_rows(side, first, second)
+        if side == self.SIDES[0][0]:
+            return [Section("n", net["w"], tuple(rows))]
+        return [Section("n", net["w"], (row,)) for row in rows]
+
+    def column_sections(self, side):
+        """Everything of one side but its elements, from the bottom up."""
+        net = self.nets(side)
+        g, d, q, well = net["g"], net["d"], net["q"], net["w"]
         nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
-        unit, gate = (self.unit_w, self.unit_l), (self.gate_w, self.gate_l)
 
-        buffers = [Row(nfet, *unit, {"buffer": Member("vn", x, "vss")}, (("buffer", count),), 1, ("vn",))
-                   for count in _split(self.buffer, self.row_units)]
-        cascode = Row(nfet, *gate, {"cascode": Member("vbc", well, x)}, (("cascode", self.buffer),), 1, ("vbc",))
-        common = Row(nfet, *gate, {"common": Member("vbc", g, d)}, (("common", self.common),), 1, ("vbc",))
-        sink = Row(nfet, *unit, {"sink": Member("vn", d, "vss")}, (("sink", self.sink),), 1, ("vn",))
-        source = Row(pfet, *unit, {"source": Member("vp", y, "vdd")}, (("source", self.source),), 1, ("vp",))
-        load = Row(pfet, *unit, {"load": Member("vp", g, "vdd", net["loads"])}, (("load", self.load),), 1,
-                   ("vp",))
-        buffer = Row(pfet, self.follow_w, self.follow_l, {"follow": Member(m, y, "vss"), "copy": Member(well, well, y)},
-                     (("follow", 1), ("copy", 1)), 1, (m, well))
-        elements = Row(self.device, self.w, self.l, {"e1": Member(g, m, first), "e2": Member(g, second, m)},
-                       (("e1", 1), ("e2", 1)), 1, (g,))
-        replica = Row(self.device, self.w, self.l, {"replica": Member(g, d, well)}, (("replica", self.replica),), 1,
-                      (g,))
+        mirrors = [Row(nfet, self.mirror_w, self.mirror_l,
+                       {f"drain_{tag}": Member(net[f"z{tag}"], "vss", net[f"z{tag}"]),
+                        f"sink_{tag}": Member(net[f"z{tag}"], net[f"x{tag}"], "vss")},
+                       ((f"drain_{tag}", 1), (f"sink_{tag}", 1)), 0, (net[f"z{tag}"],)) for tag in ("w", "q")]
+        shift = Row(nfet, self.shift_w, self.shift_l, {"shift": Member("vn", d, "vss")}, (("shift", 1),), 0, ("vn",))
+        common = Row(nfet, self.common_w, self.common_l, {"common": Member("vbc", g, d)}, (("common", 1),), 0,
+                     ("vbc",))
+        cascodes = Row(nfet, self.cascode_w, self.cascode_l,
+                       {"cascode_w": Member("vbc", well, net["xw"]), "cascode_q": Member("vbc", q, net["xq"])},
+                       (("cascode_w", self.cascode_fingers), ("cascode_q", self.cascode_fingers)), 0, ("vbc",))
+        followers = [Row(pfet, self.follow_w, self.follow_l,
+                         {f"follow_{tag}": Member(net["m"], net[f"y{tag}"], net[f"z{tag}"]),
+                          f"copy_{tag}": Member(target, target, net[f"y{tag}"])},
+                         ((f"follow_{tag}", 1), (f"copy_{tag}", 1)), 0, (net["m"], target))
+                     for tag, target in (("w", well), ("q", q))]
+        sources = Row(pfet, self.source_w, self.source_l,
+                      {"source_w": Member("vp", "vdd", net["yw"]), "source_q": Member("vp", net["yq"], "vdd")},
+                      (("source_w", 1), ("source_q", 1)), 0, ("vp",))
+        load = Row(pfet, self.load_w, self.load_l, {"load": Member("vp", g, "vdd", net["loads"])},
+                   (("load", self.load),), 0, ("vp",))
+        per_row = self.replica // self.replica_rows
+        replica = Row(self.device, self.w, self.l, {"replica": Member(g, d, q)}, (("replica", per_row),), 1, (g,))
 
-        sections = [Section("p", "vss", tuple(buffers[index:index + 2])) for index in range(0, len(buffers), 2)]
-        # the cascodes and the level-shift devices share no net, so they take separate rows
-        sections += [Section("p", "vss", (cascode, common)), Section("p", "vss", (sink,)),
-                     Section("n", "vdd", (source, load)),
-                     Section("n", y, (buffer,)), Section("n", well, (elements, replica))]
+        sections = [Section("p", "vss", tuple(mirrors)), Section("p", "vss", (shift, common)),
+                    Section("p", "vss", (cascodes,)), Section("n", "vdd", (sources, load)),
+                    Section("n", net["yw"], (followers[0],)), Section("n", net["yq"], (followers[1],))]
+        sections += [Section("n", q, (replica, replica)) for _ in range(self.replica_rows // 2)]
         return sections
+
+    def all_sections(self):
+        found = []
+        for side, first, second in self.SIDES:
+            found += self.element_sections(side, first, second) + self.column_sections(side)
+        return found
 
 
 @dataclass(frozen=True, kw_only=True)
 class PrBias(Primitive):
-    """ipr into a diode of ratio NMOS units, and the lines vp and vbc of pseudo_res.
+    """ipr into an NMOS diode, and the lines vn, vp and vbc of pseudo_res.
 
-    The PMOS diode takes pdiode NMOS units, and vbc is a stack of stack gate devices on one PMOS unit.
+    The diode on ipr is ratio times as wide as the finger of w by l that feeds the PMOS diode on vp,
+    and vbc is a stack of stack gate devices fed by vbc_sources PMOS units of punit_w by punit_l.
     """
 
     device: str = "nfet_01v8_lvt"
-    w: float = 1.0
+    w: float = 10.0
     l: float = 20.0
-    ratio: int = 30
-    pdiode: int = 10
-    stack: int = 3
+    ratio: int = 3
+    punit_w: float = 0.42
+    punit_l: float = 8.0
+    vbc_sources: int = 2
+    stack: int = 6
     gate_w: float = 1.0
     gate_l: float = 4.0
-    rows: int = 5                # rows of the NMOS mirror
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("nfet_01v8_lvt",), "the mirror unit of pr_bias")
-        for name in ("ratio", "pdiode", "stack", "rows"):
+        for name in ("ratio", "vbc_sources", "stack"):
             _positive_int(name, getattr(self, name))
-        _snap_fields(self, ("gate_w", "gate_l"))
-        _check_mos("pfet_01v8_lvt", self.w, self.l)
+        _snap_fields(self, ("punit_w", "punit_l", "gate_w", "gate_l"))
+        _check_mos("nfet_01v8_lvt", kit.snap(self.ratio * self.w / 2), self.l, ("ratio", "l"))
+        _check_mos("pfet_01v8_lvt", self.punit_w, self.punit_l, ("punit_w", "punit_l"))
         _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
         _units_only(self, "pr_bias")
 
     def sections(self):
-        """Mirror rows with the PMOS diode's units inside the input diode's, the vbc stack, and
-        the PMOS diode with its copy."""
-        mirror = {"ipr": Member("ipr", "ipr", "vss"), "vp": Member("ipr", "vp", "vss")}
-        rows = []
-        for index, (inputs, outputs) in enumerate(zip(_split(self.ratio, -(-self.ratio // self.rows)),
-                                                      _split(self.pdiode, -(-self.pdiode // self.rows)))):
-            # every placement but the last must end on vss, or an isolation finger would leak into vp
-            first = 2 * ((inputs + 2) // 4) if index % 2 == 0 else 2 * (inputs // 4)
-            placements = [("ipr", first), ("vp", outputs), ("ipr", inputs - first)]
-            placements = tuple(place for place in placements if place[1])
-            if any(count % 2 for _, count in placements[:-1]):
-                raise ValueError(f"rows: {self.rows} rows split ratio {self.ratio} and pdiode {self.pdiode} "
-                                 "into odd counts")
-            rows.append(Row(self.device, self.w, self.l, mirror, placements, 1, ("ipr",)))
+        """The NMOS diode in two fingers over the finger that feeds vp, the vbc stack, and the PMOS diode
+        with vbc's sources."""
+        nfet, pfet = self.device, "pfet_01v8_lvt"
+        diode = Row(nfet, kit.snap(self.ratio * self.w / 2), self.l, {"ipr": Member("ipr", "ipr", "vss")},
+                    (("ipr", 2),), 0, ("ipr",))
+        feed = Row(nfet, self.w, self.l, {"feed": Member("ipr", "vp", "vss")}, (("feed", 1),), 0, ("ipr",))
         through = tuple(f"vbc{step}" for step in range(self.stack - 1, 0, -1))
-        stack = Row(self.device, self.gate_w, self.gate_l, {"vbc": Member("vbc", "vbc", "vss", through)},
-                    (("vbc", self.stack),), 1, ("vbc",))
-        pmos = Row("pfet_01v8_lvt", self.w, self.l, {"diode": Member("vp", "vdd", "vp"), "copy": Member("vp", "vbc", "vdd")},
-                   (("diode", 1), ("copy", 1)), 1, ("vp",))
-        sections = [Section("p", "vss", tuple(rows[index:index + 2])) for index in range(0, len(rows), 2)]
-        return sections + [Section("p", "vss", (stack,)), Section("n", "vdd", (pmos,))]
+        stack = Row(nfet, self.gate_w, self.gate_l, {"vbc": Member("vbc", "vbc", "vss", through)},
+                    (("vbc", self.stack),), 0, ("vbc",))
+        pmos = Row(pfet, self.punit_w, self.punit_l,
+                   {"diode": Member("vp", "vp", "vdd"), "source": Member("vp", "vbc", "vdd")},
+                   (("diode", 1), ("source", self.vbc_sources)), 0, ("vp",))
+        return [Section("p", "vss", (diode, feed)), Section("p", "vss", (stack,)), Section("n", "vdd", (pmos,))]
 
 
 @dataclass(frozen=True, kw_only=True)

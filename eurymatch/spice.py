@@ -123,62 +123,51 @@ def off_devices(tag, sections):
             for index, (((left, right), rail, model), count) in enumerate(sorted(found.items()))]
 
 
+def section_devices(tag, sections):
+    """One line per member of every row, its body the section's net, a series member one line per finger."""
+    found, fingers = {}, Counter()
+    for section in sections:
+        for row in section.rows:
+            for member_name, count in row.placements:
+                entry = (row.members[member_name], section.net, _mos(row.device, row.w, row.l))
+                if found.setdefault(member_name, entry) != entry:
+                    raise ValueError(f"{member_name}: one member name for two different devices")
+                fingers[member_name] += count
+    lines = []
+    for member_name, (member, body, model) in found.items():
+        label = f"X{tag}{member_name.upper()}"
+        if member.through:
+            nets = [member.source, *member.through, member.drain]
+            for step, (near, far) in enumerate(zip(nets, nets[1:]), start=1):
+                lines.append(f"{label}{step} {far} {member.gate} {near} {body} {model}")
+        else:
+            lines.append(f"{label} {member.drain} {member.gate} {member.source} {body} {model} "
+                         f"{_many(fingers[member_name])}")
+    return lines
+
+
 def pseudo_res(params: PseudoRes, name):
-    element = _mos(params.device, params.w, params.l)
-    follow = _mos("pfet_01v8_lvt", params.follow_w, params.follow_l)
-    psource = _mos("pfet_01v8_lvt", params.unit_w, params.unit_l)
-    nsource = _mos("nfet_01v8_lvt", params.unit_w, params.unit_l)
-    gate = _mos("nfet_01v8_lvt", params.gate_w, params.gate_l)
-    hold = f"{kit.model_name('cap_mim_m3_1')} W={params.cap_w:g} L={params.cap_w:g}"
-    centre = f"{kit.model_name('cap_mim_m3_1')} W={params.centre_w:g} L={params.centre_w:g}"
+    mim = kit.model_name("cap_mim_m3_1")
     lines = [_title(name, params), f".subckt {name} out inn ref inp vn vp vbc vdd vss"]
-    for side, first, last in (("n", "out", "inn"), ("p", "ref", "inp")):
-        ends = [first] + [f"{side}{index}" for index in range(1, params.pairs)] + [last]
-        for index, (a, b) in enumerate(zip(ends, ends[1:]), start=1):
-            node = f"{side}{index}"
-            m, g, well, y, d, cascode = (f"{node}{suffix}" for suffix in ("m", "g", "w", "y", "d", "x"))
-            tag = f"X{node.upper()}"
-            lines += [
-                f"{tag}E1 {a} {g} {m} {well} {element}",
-                f"{tag}E2 {b} {g} {m} {well} {element}",
-                f"{tag}REPLICA {d} {g} {well} {well} {element} {_many(params.replica)}",
-                f"{tag}FOLLOW vss {m} {y} {y} {follow}",
-                f"{tag}COPY {well} {well} {y} {y} {follow}",
-                f"{tag}SOURCE {y} vp vdd vdd {psource} {_many(params.source)}",
-                f"{tag}BUFFER {cascode} vn vss vss {nsource} {_many(params.buffer)}",
-                f"{tag}CASCODE {well} vbc {cascode} vss {gate} {_many(params.buffer)}",
-                f"{tag}SINK {d} vn vss vss {nsource} {_many(params.sink)}",
-                f"{tag}COMMON {g} vbc {d} vss {gate} {_many(params.common)}",
-            ]
-            stack = [f"{node}l{step}" for step in range(1, params.load)]
-            for step, (top, bottom) in enumerate(zip(["vdd"] + stack, stack + [g]), start=1):
-                lines.append(f"{tag}LOAD{step} {bottom} vp {top} vdd {psource}")
-            # the first terminal is the metal4 plate, kept on the quiet node
-            lines += [
-                f"{tag}CENTREA {m} {a} {centre}",
-                f"{tag}CENTREB {m} {b} {centre}",
-                f"{tag}HOLD {g} {well} {hold} {_many(params.hold)}",
-            ]
-            lines += off_devices(node.upper(), params.pair_sections(node, a, b))
+    for side, first, second in params.SIDES:
+        net = params.nets(side)
+        tag = side.upper()
+        sections = params.element_sections(side, first, second) + params.column_sections(side)
+        lines += section_devices(tag, sections)
+        # the first terminal is the metal4 plate, kept on the quiet node
+        lines += [
+            f"X{tag}HOLD {net['g']} {net['w']} {mim} W={params.cap_w:g} L={params.cap_w:g} {_many(params.hold)}",
+            f"X{tag}CENTREA {net['m']} {first} {mim} W={params.centre_first:g} L={params.centre_first:g}",
+            f"X{tag}CENTREB {net['m']} {second} {mim} W={params.centre_w:g} L={params.centre_w:g}",
+        ]
+        lines += off_devices(tag, sections)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
 def pr_bias(params: PrBias, name):
-    nunit = _mos(params.device, params.w, params.l)
-    punit = _mos("pfet_01v8_lvt", params.w, params.l)
-    gate = _mos(params.device, params.gate_w, params.gate_l)
-    lines = [
-        _title(name, params),
-        f".subckt {name} ipr vp vbc vdd vss",
-        f"XIPR ipr ipr vss vss {nunit} {_many(params.ratio)}",
-        f"XVPN vp ipr vss vss {nunit} {_many(params.pdiode)}",
-        f"XVP vp vp vdd vdd {punit}",
-        f"XVBCP vbc vp vdd vdd {punit}",
-    ]
-    stack = [f"vbc{step}" for step in range(1, params.stack)]
-    for step, (top, bottom) in enumerate(zip(["vbc"] + stack, stack + ["vss"]), start=1):
-        lines.append(f"XVBC{step} {top} vbc {bottom} vss {gate}")
+    lines = [_title(name, params), f".subckt {name} ipr vp vbc vdd vss"]
+    lines += section_devices("", params.sections())
     lines += off_devices("", params.sections())
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
