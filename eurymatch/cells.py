@@ -20,7 +20,7 @@ CELLS = {
     "mirror_degen_tail_small": MirrorDegen(device="pfet_01v8_lvt", w=10, l=7.5, outputs=("tail",), ratio=32,
                                            reference_series=2, fingers=2, pattern="common_centroid_2d", dummies=1,
                                            rows=4, res_w=0.69, res_l=9.9, res_segments=1),
-    "pseudo_res": PseudoRes(w=0.42, l=4.2, series=2, replica=32),
+    "pseudo_res": PseudoRes(w=0.42, l=3.5, series=4, replica=16),
     "pr_bias": PrBias(w=10, l=20, ratio=3, stack=6),
     "mirror_cascode": MirrorCascode(w=2, l=4, fingers=2, cascode_w=2, cascode_l=1, cascode_fingers=2,
                                     bias_w=0.42, bias_l=12),

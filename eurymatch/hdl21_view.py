@@ -113,6 +113,26 @@ class Circuit:
                 if count:
                     self.mos(name, row.device, row.w, row.l, member.drain, member.gate, member.source, body, m=count)
 
+    def section_members(self, tag, sections):
+        """Every member of the sections' rows, its body the section's net and its fingers summed over the rows.
+        A series member is one instance per finger, from its source through the inner nets to its drain."""
+        found, fingers = {}, Counter()
+        for section in sections:
+            for row in section.rows:
+                for name, count in row.placements:
+                    entry = (row.members[name], section.net, row.device, row.w, row.l)
+                    if found.setdefault(name, entry) != entry:
+                        raise ValueError(f"{name}: one member name for two different devices")
+                    fingers[name] += count
+        for name, (member, body, device, w, l) in found.items():
+            label = f"{tag}{name.upper()}"
+            if member.through:
+                nets = [member.source, *member.through, member.drain]
+                for step, (near, far) in enumerate(zip(nets, nets[1:]), start=1):
+                    self.mos(f"{label}{step}", device, w, l, far, member.gate, near, body)
+            else:
+                self.mos(label, device, w, l, member.drain, member.gate, member.source, body, m=fingers[name])
+
 
 def section_rows(sections):
     return [(section.net, row) for section in sections for row in section.rows]
@@ -175,61 +195,26 @@ def mirror_degen(params: MirrorDegen, name):
 
 def pseudo_res(params: PseudoRes, name):
     circuit = Circuit(name, ["out", "inn", "ref", "inp", "vn", "vp", "vbc", "vdd", "vss"])
-    nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
-    element = (params.device, params.w, params.l)
-    follow = (pfet, params.follow_w, params.follow_l)
-    unit = (params.unit_w, params.unit_l)
-    gate = (nfet, params.gate_w, params.gate_l)
+    for side, first, second in params.SIDES:
+        net = params.nets(side)
+        tag = side.upper()
+        sections = params.element_sections(side, first, second) + params.column_sections(side)
+        circuit.section_members(tag, sections)
 
-    for side, first, last in (("n", "out", "inn"), ("p", "ref", "inp")):
-        ends = [first] + [f"{side}{index}" for index in range(1, params.pairs)] + [last]
-        for index, (a, b) in enumerate(zip(ends, ends[1:]), start=1):
-            node = f"{side}{index}"
-            net = params.pair_nets(node)
-            m, g, well, y, d, x = (net[key] for key in ("m", "g", "w", "y", "d", "x"))
-            tag = node.upper()
+        # c0 is the metal4 plate, kept on the quiet node
+        circuit.mim(f"{tag}HOLD", params.cap_w, params.cap_w, net["g"], net["w"], m=params.hold)
+        circuit.mim(f"{tag}CENTREA", params.centre_first, params.centre_first, net["m"], first)
+        circuit.mim(f"{tag}CENTREB", params.centre_w, params.centre_w, net["m"], second)
 
-            # elements and replica
-            circuit.mos(f"{tag}E1", *element, a, g, m, well)
-            circuit.mos(f"{tag}E2", *element, b, g, m, well)
-            circuit.mos(f"{tag}REPLICA", *element, d, g, well, well, m=params.replica)
-
-            # well buffer
-            circuit.mos(f"{tag}FOLLOW", *follow, "vss", m, y, y)
-            circuit.mos(f"{tag}COPY", *follow, well, well, y, y)
-            circuit.mos(f"{tag}SOURCE", pfet, *unit, y, "vp", "vdd", "vdd", m=params.source)
-            circuit.mos(f"{tag}BUFFER", nfet, *unit, x, "vn", "vss", "vss", m=params.buffer)
-            circuit.mos(f"{tag}CASCODE", *gate, well, "vbc", x, "vss", m=params.buffer)
-
-            # level shift
-            circuit.mos(f"{tag}SINK", nfet, *unit, d, "vn", "vss", "vss", m=params.sink)
-            circuit.mos(f"{tag}COMMON", *gate, g, "vbc", d, "vss", m=params.common)
-            loads = ["vdd", *net["loads"], g]
-            for step, (top, bottom) in enumerate(zip(loads, loads[1:]), start=1):
-                circuit.mos(f"{tag}LOAD{step}", pfet, *unit, bottom, "vp", top, "vdd")
-
-            # c0 is the metal4 plate, kept on the quiet node
-            circuit.mim(f"{tag}CENTREA", params.centre_w, params.centre_w, m, a)
-            circuit.mim(f"{tag}CENTREB", params.centre_w, params.centre_w, m, b)
-            circuit.mim(f"{tag}HOLD", params.cap_w, params.cap_w, g, well, m=params.hold)
-
-            circuit.off_devices(tag, section_rows(params.pair_sections(node, a, b)))
+        circuit.off_devices(tag, section_rows(sections))
     return circuit.module
 
 
 def pr_bias(params: PrBias, name):
     circuit = Circuit(name, ["ipr", "vp", "vbc", "vdd", "vss"])
-    unit = (params.device, params.w, params.l)
-    punit = ("pfet_01v8_lvt", params.w, params.l)
-    circuit.mos("IPR", *unit, "ipr", "ipr", "vss", "vss", m=params.ratio)
-    circuit.mos("VPN", *unit, "vp", "ipr", "vss", "vss", m=params.pdiode)
-    circuit.mos("VP", *punit, "vp", "vp", "vdd", "vdd")
-    circuit.mos("VBCP", *punit, "vbc", "vp", "vdd", "vdd")
-
-    stack = ["vbc", *(f"vbc{step}" for step in range(1, params.stack)), "vss"]
-    for step, (top, bottom) in enumerate(zip(stack, stack[1:]), start=1):
-        circuit.mos(f"VBC{step}", params.device, params.gate_w, params.gate_l, top, "vbc", bottom, "vss")
-    circuit.off_devices("", section_rows(params.sections()))
+    sections = params.sections()
+    circuit.section_members("", sections)
+    circuit.off_devices("", section_rows(sections))
     return circuit.module
 
 

@@ -556,16 +556,16 @@ class PseudoRes(Primitive):
 
     device: str = "pfet_01v8_lvt"
     w: float = 0.42
-    l: float = 4.2
-    series: int = 2
-    replica: int = 32
+    l: float = 3.5
+    series: int = 4
+    replica: int = 16
     replica_rows: int = 4
     follow_w: float = 1.0
     follow_l: float = 8.0
     source_w: float = 0.84
     source_l: float = 8.0
-    mirror_w: float = 2.0
-    mirror_l: float = 8.0
+    mirror_w: float = 0.75
+    mirror_l: float = 3.0
     cascode_w: float = 2.0
     cascode_l: float = 0.5
     cascode_fingers: int = 2
@@ -577,7 +577,7 @@ class PseudoRes(Primitive):
     load_l: float = 8.0
     load: int = 5
     hold: int = 1
-    cap_w: float = 10.0
+    cap_w: float = 6.0
     centre_w: float = 2.0
     centre_first: float = 2.15
 
@@ -636,10 +636,11 @@ class PseudoRes(Primitive):
         g, d, q, well = net["g"], net["d"], net["q"], net["w"]
         nfet, pfet = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
-        mirrors = [Row(nfet, self.mirror_w, self.mirror_l,
-                       {f"drain_{tag}": Member(net[f"z{tag}"], "vss", net[f"z{tag}"]),
-                        f"sink_{tag}": Member(net[f"z{tag}"], net[f"x{tag}"], "vss")},
-                       ((f"drain_{tag}", 1), (f"sink_{tag}", 1)), 0, (net[f"z{tag}"],)) for tag in ("w", "q")]
+        # both followers' drain diodes and sinks in one row, x_w z_w | x_q z_q about the shared vss stripes
+        mirrors = Row(nfet, self.mirror_w, self.mirror_l,
+                      {"drain_w": Member(net["zw"], "vss", net["zw"]), "sink_w": Member(net["zw"], net["xw"], "vss"),
+                       "sink_q": Member(net["zq"], "vss", net["xq"]), "drain_q": Member(net["zq"], net["zq"], "vss")},
+                      (("drain_w", 1), ("sink_w", 1), ("sink_q", 1), ("drain_q", 1)), 0, (net["zw"], net["zq"]))
         shift = Row(nfet, self.shift_w, self.shift_l, {"shift": Member("vn", d, "vss")}, (("shift", 1),), 0, ("vn",))
         common = Row(nfet, self.common_w, self.common_l, {"common": Member("vbc", g, d)}, (("common", 1),), 0,
                      ("vbc",))
@@ -654,14 +655,20 @@ class PseudoRes(Primitive):
         sources = Row(pfet, self.source_w, self.source_l,
                       {"source_w": Member("vp", "vdd", net["yw"]), "source_q": Member("vp", net["yq"], "vdd")},
                       (("source_w", 1), ("source_q", 1)), 0, ("vp",))
-        load = Row(pfet, self.load_w, self.load_l, {"load": Member("vp", g, "vdd", net["loads"])},
-                   (("load", self.load),), 0, ("vp",))
+        # the load stack in two rows of about half each
+        nets = ("vdd", *net["loads"], g)
+        split = (self.load + 1) // 2
+        loads = [Row(pfet, self.load_w, self.load_l,
+                     {name: Member("vp", nets[end], nets[begin], nets[begin + 1:end])},
+                     ((name, end - begin),), 0, ("vp",))
+                 for name, begin, end in (("load_a", 0, split), ("load_b", split, self.load))]
         per_row = self.replica // self.replica_rows
         replica = Row(self.device, self.w, self.l, {"replica": Member(g, d, q)}, (("replica", per_row),), 1, (g,))
 
-        sections = [Section("p", "vss", tuple(mirrors)), Section("p", "vss", (shift, common)),
-                    Section("p", "vss", (cascodes,)), Section("n", "vdd", (sources, load)),
-                    Section("n", net["yw"], (followers[0],)), Section("n", net["yq"], (followers[1],))]
+        # rows from the bottom up; only the lowest and highest row of a section may hold off gates
+        sections = [Section("p", "vss", (cascodes, shift, common, mirrors)),
+                    Section("n", "vdd", (sources, *loads)),
+                    Section("n", net["yq"], (followers[1],)), Section("n", net["yw"], (followers[0],))]
         sections += [Section("n", q, (replica, replica)) for _ in range(self.replica_rows // 2)]
         return sections
 
@@ -697,16 +704,16 @@ class PrBias(Primitive):
         for name in ("ratio", "vbc_sources", "stack"):
             _positive_int(name, getattr(self, name))
         _snap_fields(self, ("punit_w", "punit_l", "gate_w", "gate_l"))
-        _check_mos("nfet_01v8_lvt", kit.snap(self.ratio * self.w / 2), self.l, ("ratio", "l"))
+        _check_mos("nfet_01v8_lvt", kit.snap(self.ratio * self.w / 4), self.l, ("ratio", "l"))
         _check_mos("pfet_01v8_lvt", self.punit_w, self.punit_l, ("punit_w", "punit_l"))
         _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
         _units_only(self, "pr_bias")
 
     def sections(self):
-        """The NMOS diode in two fingers over the finger that feeds vp, the vbc stack, and the PMOS diode
-        with vbc's sources."""
+        """The NMOS diode, the finger that feeds vp with the vbc stack, and the PMOS diode with vbc's sources."""
         nfet, pfet = self.device, "pfet_01v8_lvt"
-        diode = Row(nfet, kit.snap(self.ratio * self.w / 2), self.l, {"ipr": Member("ipr", "ipr", "vss")},
+        # the diode in two rows of two fingers, so that no n-diffusion lies far from a p-tap (LU.2)
+        diode = Row(nfet, kit.snap(self.ratio * self.w / 4), self.l, {"ipr": Member("ipr", "ipr", "vss")},
                     (("ipr", 2),), 0, ("ipr",))
         feed = Row(nfet, self.w, self.l, {"feed": Member("ipr", "vp", "vss")}, (("feed", 1),), 0, ("ipr",))
         through = tuple(f"vbc{step}" for step in range(self.stack - 1, 0, -1))
@@ -715,7 +722,7 @@ class PrBias(Primitive):
         pmos = Row(pfet, self.punit_w, self.punit_l,
                    {"diode": Member("vp", "vp", "vdd"), "source": Member("vp", "vbc", "vdd")},
                    (("diode", 1), ("source", self.vbc_sources)), 0, ("vp",))
-        return [Section("p", "vss", (diode, feed)), Section("p", "vss", (stack,)), Section("n", "vdd", (pmos,))]
+        return [Section("p", "vss", (diode, diode)), Section("p", "vss", (feed, stack)), Section("n", "vdd", (pmos,))]
 
 
 @dataclass(frozen=True, kw_only=True)

@@ -12,6 +12,7 @@ from . import corners
 from .cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
+VIEWS = ROOT / "netlist"
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
@@ -25,6 +26,7 @@ CF = 200e-15                     # one unit of the capacitor array, as the pseud
 CIN = 20e-12
 CLOAD = 2e-12
 BAND = (100.0, 20e3)
+PROBE_DROP = 0.2                 # source to drain of the probe element, past 4 kT/q at every point
 
 # device paths in the ota schematic, and the cell whose parameter object sizes them
 DEVICES = {
@@ -55,14 +57,14 @@ class SizingError(RuntimeError):
 
 # OPERATING POINT
 
-def netlists():
-    return [ROOT / "netlist" / f"{name}.spice" for name in CELLS]
+def netlists(views=VIEWS):
+    return [Path(views).resolve() / f"{name}.spice" for name in CELLS]
 
 
-def op_deck(point):
+def op_deck(point, views=VIEWS):
     lines = [f"sizing operating point of the ota at {point.name}", *corners.models(point), f".temp {point.temp}",
              ".option rshunt=1e15 gminsteps=0 gmin=1e-15"]
-    lines += [f".include {path}" for path in netlists()]
+    lines += [f".include {path}" for path in netlists(views)]
     lines += [
         f"vdd vdd 0 {point.vdd}",
         "xdut vref out out vref ipr vdd 0 ota",
@@ -131,24 +133,59 @@ def read_op(point, text):
     return OperatingPoint(point, nodes, devices, -values["i(vdd)"][0], values["i(vipr)"][0])
 
 
-def pseudo_deck(point, op):
-    """pr_bias and pseudo_res fed with the ota's ipr and vref, as benches/pseudo_res.sp holds them."""
+def pseudo_deck(point, op, views=VIEWS):
+    """pr_bias and pseudo_res fed with the ota's ipr and vref, as benches/pseudo_res.sp holds them, and a unit
+    element outside the cell at the levels of the n1 pair."""
+    params = CELLS["pseudo_res"]
     vref = op.node("vref")
     lines = [f"sizing pseudo-resistor at {point.name}", *corners.models(point), f".temp {point.temp}",
              ".option gmin=1e-16 reltol=1e-4"]
-    lines += [f".include {ROOT / 'netlist' / name}.spice" for name in ("pr_bias", "pseudo_res")]
+    lines += [f".include {Path(views).resolve() / name}.spice" for name in ("pr_bias", "pseudo_res")]
     lines += [f"vdd vdd 0 {point.vdd}", f"iipr vdd ipr dc {op.ipr:.6g}", "xbias ipr vp vbc vdd 0 pr_bias",
               f"vref ref 0 {vref:.6g}", "vinn inn ref 0", "vd out inn 0",
               "xdut out inn ref ref ipr vp vbc vdd 0 pseudo_res",
-              f".nodeset v(vp)={point.vdd - 0.35:g} v(vbc)=0.4 v(ipr)=0.23",
-              f".nodeset v(xdut.n1)={vref:.4g} v(xdut.p1)={vref:.4g}"]
-    for pair in ("n1", "n2", "p1", "p2"):
-        lines.append(f".nodeset v(xdut.{pair}m)={vref:.4g} v(xdut.{pair}w)={vref:.4g} v(xdut.{pair}y)={vref + 0.3:.4g} "
-                     f"v(xdut.{pair}g)={vref - 0.05:.4g} v(xdut.{pair}d)=0.12")
-    lines += [".control", "op", "let gate_d = v(xdut.n1d)", "let gate_g = v(xdut.n1g)", "print gate_d gate_g",
+              f".nodeset v(vp)={point.vdd - 0.35:g} v(vbc)=0.4 v(ipr)=0.23"]
+    for side, _, _ in params.SIDES:
+        lines.append(f".nodeset v(xdut.{side}m)={vref:.4g} v(xdut.{side}w)={vref:.4g} v(xdut.{side}q)={vref:.4g} "
+                     f"v(xdut.{side}yw)={vref + 0.3:.4g} v(xdut.{side}yq)={vref + 0.3:.4g} "
+                     f"v(xdut.{side}g)={vref - 0.05:.4g} v(xdut.{side}d)=0.12")
+
+    # probe element, its terminals copied by ideal sources so that nothing loads the cell
+    side = params.SIDES[0][0]
+    lines += [f"eprobe_source probe_source 0 xdut.{side}m 0 1", f"eprobe_gate probe_gate 0 xdut.{side}g 0 1",
+              f"eprobe_bulk probe_bulk 0 xdut.{side}w 0 1", f"vprobe probe_source probe_drain {PROBE_DROP:g}",
+              f"xprobe probe_drain probe_gate probe_source probe_bulk {params.model} W={params.w:g} L={params.l:g}"]
+
+    element, replica = current_names(params)
+    lines += [".control", "op", f"let gate_d = v(xdut.{side}d)", f"let gate_g = v(xdut.{side}g)",
+              "print gate_d gate_g", f"print {element} {replica}",
               "dc vd -1m 1m 1m", "let conductance = -(i(vd)[2] - i(vd)[0]) / 2m", "print conductance",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def current_names(params):
+    """Vectors of the drain current of the probe element and of the n1 replica, whose line is XN1REPLICA."""
+    side = params.SIDES[0][0]
+    return f"@m.xprobe.m{params.model}[id]", f"@m.xdut.x{side}replica.m{params.model}[id]"
+
+
+def replica_ratio(element, replica, units):
+    """Current of one element unit over that of one of the replica's units. ngspice gives the replica's
+    current summed over its m units."""
+    per_unit = replica / units
+    ratio = element / per_unit if per_unit else math.nan
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise SizingError(f"no ratio of the element's {element:.3g} A to the replica's {replica:.3g} A")
+    return ratio
+
+
+def read_pseudo(text, params):
+    element, replica = current_names(params)
+    values = parse(text, ["gate_d", "gate_g", "conductance", element, replica])
+    found = {name: values[name][0] for name in ("gate_d", "gate_g", "conductance")}
+    found["replica_ratio"] = replica_ratio(values[element][0], values[replica][0], params.replica)
+    return found
 
 
 def run_deck(deck, folder, timeout=1800):
@@ -166,6 +203,9 @@ def run_deck(deck, folder, timeout=1800):
     (folder / "run.log").write_text(log)
     if run.returncode or re.search(r"^\s*Error", log, re.M):
         raise SizingError(f"ngspice failed in {folder}, see run.log")
+    # ngspice only warns of a nodeset on a missing net, which is how a netlist older than the deck shows
+    if "non-existent node" in log:
+        raise SizingError(f"a nodeset names a net the netlist lacks in {folder}, see run.log")
     return run.stdout
 
 
@@ -430,12 +470,12 @@ def native_deck(point, op):
     return "\n".join(lines) + "\n"
 
 
-def noise_deck(point, op):
+def noise_deck(point, op, views=VIEWS):
     """The OTA in unity gain with an ideal source at vref's level on inp, so that vref's own noise
     stays out of the comparison."""
     lines = [f"sizing input noise of the ota at {point.name}", *corners.models(point), f".temp {point.temp}",
              ".option rshunt=1e15 gminsteps=0 gmin=1e-15"]
-    lines += [f".include {path}" for path in netlists()]
+    lines += [f".include {path}" for path in netlists(views)]
     lines += [f"vdd vdd 0 {point.vdd}", f"vin inp 0 dc {op.node('vref'):.6g} ac 1",
               "xdut inp out out vref ipr vdd 0 ota", f"cload out 0 {CLOAD}", "vipr ipr 0 0.25", *NODESETS,
               ".control", "op", "op", f"noise v(out) vin dec 20 {BAND[0]:g} {BAND[1]:g}",
@@ -464,8 +504,8 @@ def integrate(density_at, band=BAND, steps=400):
 
 # ONE POINT
 
-def evaluate(point, folder):
-    op = read_op(point, run_deck(op_deck(point), folder / "op"))
+def evaluate(point, folder, views=VIEWS):
+    op = read_op(point, run_deck(op_deck(point, views), folder / "op"))
     d = op.devices
     resistors = [op.node(node) / d[name]["id"] for node, name in
                  (("xsinks.s3a", "m3a"), ("xsinks.s3b", "m3b"), ("xsinks.s4a", "m4a"), ("xsinks.s4b", "m4b"))]
@@ -473,12 +513,13 @@ def evaluate(point, folder):
     result["paper_gm"] = paper_gm(d["m1a"], d["m3b"], d["m6a"], resistors[2])
     result["paper_rout"] = paper_rout(d["m1a"], d["m1b"], d["m3b"], d["m4b"], d["m6a"], d["m6b"], d["m8"], d["m10"],
                                       resistors[2], resistors[3])
-    pseudo = parse(run_deck(pseudo_deck(point, op), folder / "pseudo"), ["gate_d", "gate_g", "conductance"])
-    op.nodes.update(gate_d=pseudo["gate_d"][0], gate_g=pseudo["gate_g"][0])
+    pseudo = read_pseudo(run_deck(pseudo_deck(point, op, views), folder / "pseudo"), CELLS["pseudo_res"])
+    op.nodes.update(gate_d=pseudo["gate_d"], gate_g=pseudo["gate_g"])
     result["windows"] = windows(op)
     result["idd_tc"] = supply_with_tc(op)
-    result["conductance"] = pseudo["conductance"][0]
+    result["conductance"] = pseudo["conductance"]
     result["f_lower"] = f_lower(result["conductance"])
+    result["replica_ratio"] = pseudo["replica_ratio"]
     result["single"] = single_stage(op, result["built"])
 
     gate = {}
@@ -507,7 +548,7 @@ def evaluate(point, folder):
     result["native_vgs"] = native
     result["native_cascode"] = min(native - op.node(node) - d[name]["vdsat"]
                                    for node, name in (("d1a", "m5a"), ("d1b", "m5b"), ("d2a", "m6a"), ("d2b", "m6b")))
-    noise = parse(run_deck(noise_deck(point, op), folder / "noise"), ["inoise_1k", "band_total"])
+    noise = parse(run_deck(noise_deck(point, op, views), folder / "noise"), ["inoise_1k", "band_total"])
     result["sim_noise_1k"] = noise["inoise_1k"][0]
     result["sim_noise_band"] = noise["band_total"][0]
     return result
@@ -516,12 +557,13 @@ def evaluate(point, folder):
 TC_POINTS = ("ss_1v1_85c", "ff_1v1_85c_rlow")
 
 
-def check_tc(folder):
+def check_tc(folder, views=VIEWS):
     """The supply current with the libs.tech/ngspice models, whose res_xhigh_po has a coefficient."""
     found = {}
     for name in TC_POINTS:
         point = corners.BY_NAME[name]
-        deck = op_deck(point).replace("\n".join(corners.models(point)), "\n".join(corners.ngspice_models(point)))
+        deck = op_deck(point, views).replace("\n".join(corners.models(point)),
+                                             "\n".join(corners.ngspice_models(point)))
         found[name] = read_op(point, run_deck(deck, folder / f"ngspice_library_{name}", timeout=3600)).idd
     return found
 
@@ -560,6 +602,7 @@ def report(results, tc_check):
         row("ipr (nA)", lambda r: r["op"].ipr * 1e9),
         row("pseudo-resistor conductance (pS)", lambda r: r["conductance"] * 1e12),
         row("f_lower (Hz)", lambda r: r["f_lower"]),
+        row("element unit over replica unit, current", lambda r: r["replica_ratio"]),
     ], header), table([
         row("input, below the tail (mV)", lambda r: r["windows"]["input_high"] * 1e3),
         row("input, above the halves (mV)", lambda r: r["windows"]["input_low"] * 1e3),
@@ -617,6 +660,8 @@ def main(argv=None):
     parser.add_argument("--points", nargs="+", default=[point.name for point in corners.POINTS],
                         choices=[point.name for point in corners.POINTS])
     parser.add_argument("--run", default=str(ROOT / "build" / "sizing"))
+    parser.add_argument("--netlists", default=str(VIEWS),
+                        help="folder of the cells' netlists (default: the committed views in netlist/)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--tc-check", action="store_true", help="also run the libs.tech/ngspice op (minutes)")
     parser.add_argument("--write", help="write the report to this file as well")
@@ -624,8 +669,9 @@ def main(argv=None):
 
     run = Path(args.run)
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        jobs = {name: pool.submit(evaluate, corners.BY_NAME[name], run / name) for name in args.points}
-        check = pool.submit(check_tc, run) if args.tc_check else None
+        jobs = {name: pool.submit(evaluate, corners.BY_NAME[name], run / name, args.netlists)
+                for name in args.points}
+        check = pool.submit(check_tc, run, args.netlists) if args.tc_check else None
         results = {name: job.result() for name, job in jobs.items()}
         tc_check = check.result() if check else None
     text = report(results, tc_check)

@@ -44,18 +44,25 @@ def row_heights(row):
     return gate, row.w, lanes
 
 
-def draw_section(script, wiring, section, bottom):
-    """One section with its lowest edge, well included, at y = bottom. Returns its outer box."""
+def draw_section(script, wiring, section, bottom, flip=False):
+    """One section with its lowest edge, well included, at y = bottom. Returns its outer box.
+
+    A flipped section of one row has its gates down, the mirror image in y of the unflipped one.
+    """
     rows = [MosRow(plan.device, plan.w, plan.l, plan.members, plan.placements, plan.dummies, plan.gate_nets,
-                   gates_up=index == 0) for index, plan in enumerate(section.rows)]
+                   gates_up=index == 0 and not flip) for index, plan in enumerate(section.rows)]
     if not 1 <= len(rows) <= 2:
         raise ValueError(f"a section holds one or two rows, not {len(rows)}")
+    if flip and len(rows) != 1:
+        raise ValueError("only a section of one row can be flipped")
     edge = MARGIN + RING_WIDTH + (WELL_OVER_TAP if section.tap == "n" else 0.0)
     lowest = bottom + edge
 
     # the upper row has its gates up and the lower row its gates down, lanes facing each other
     upper = row_heights(rows[0])
-    if len(rows) == 1:
+    if flip:
+        origins = [lowest + upper[0] + upper[1] / 2 - DIFF_SHIFT]
+    elif len(rows) == 1:
         origins = [lowest + upper[2] + upper[1] / 2 + DIFF_SHIFT]
     else:
         lower = row_heights(rows[1])

@@ -1,88 +1,235 @@
 from .. import kit
 from ..params import PrBias, PseudoRes
-from .block import SECTION_GAP, Cap, column_layout, draw_column, via3
-from .draw import MARGIN, PAD_HALF_X, RING_WIDTH, Box, Script, draw_ring, finish, label_area, via1, via2
-from .row import Wiring
+from ..rows import Section
+from .block import ROW_GAP, SECTION_GAP, Cap, column_layout, draw_caps, draw_section, row_heights, via3
+from .draw import (MARGIN, PAD_HALF_X, RING_WIDTH, RISER, RISER_PITCH, TRACK, WELL_OVER_TAP, Box, Script, draw_ring,
+                   finish, label_area, via1, via2)
+from .row import DIFF_SHIFT, MosRow, Wiring, off_gate_straps
 
-COLUMN_GAP = 3.0         # riser of one column to the ring of the next
-BUS = 0.5                # metal4 bus width
+COLUMN_GAP = 2.0         # a column's riser to the band's ring
+BUS = 0.5                # metal4 bus and strap width
 BUS_PITCH = 1.0
+STRAP_PITCH = 1.0
 GLOBAL = ("vss", "vdd", "vn", "vp", "vbc")
+PORTS = ("out", "inn", "ref", "inp")
 
 
-def pairs(params: PseudoRes):
-    """(node, first end, second end) of every pair, inverting side first."""
-    found = []
-    for side, first, last in (("n", "out", "inn"), ("p", "ref", "inp")):
-        ends = [first] + [f"{side}{index}" for index in range(1, params.pairs)] + [last]
-        found += [(f"{side}{index}", a, b) for index, (a, b) in enumerate(zip(ends, ends[1:]), start=1)]
-    return found
+class PlacedWiring(Wiring):
+    """Risers from a given x, over the content, and none for a net that only one track carries.
 
-
-def column_order(params: PseudoRes):
-    """Pairs from left to right, the two sides alternating, the right half the mirror image of the left.
-
-    Each pseudo-resistor then has its centroid on the centre line.
+    A net on one track is labelled there, so that extraction and the geometry check still name it.
     """
-    if params.pairs % 2:
-        raise ValueError(f"pairs: the mirrored layout needs an even number of pairs, not {params.pairs}")
-    named = {node: (node, a, b) for node, a, b in pairs(params)}
-    left = [f"{'n' if index % 2 == 0 else 'p'}{index // 2 + 1}" for index in range(params.pairs)]
-    right = [f"{'n' if index % 2 == 0 else 'p'}{params.pairs - index // 2}" for index in reversed(range(params.pairs))]
-    return [named[node] for node in left + right]
+
+    def __init__(self, script, start, keep=()):
+        super().__init__(script)
+        self.start = start
+        self.keep = set(keep)
+
+    def risers(self):
+        needed = [net for net in self.tracks if len(self.tracks[net]) > 1 or net in self.keep or net in self.reaches]
+        order = getattr(self, "order", None)
+        if order:
+            needed = [net for net in order if net in needed] + [net for net in needed if net not in order]
+        return needed
+
+    def extent(self, content):
+        right = self.start + (len(self.risers()) - 1) * RISER_PITCH + RISER / 2 + 0.1
+        return content.union(Box(content.left, content.bottom, right, content.top))
+
+    def draw(self, content):
+        script = self.script
+        risers = self.risers()
+        right = self.extent(content).right
+        for index, net in enumerate(risers):
+            x = kit.snap(self.start + index * RISER_PITCH)
+            self.riser_x[net] = x
+            ys = [y for y, _ in self.tracks[net]] + self.reaches.get(net, [])
+            low, high = min(ys) - 0.25, max(ys) + 0.25
+            script.paint("m3", x - RISER / 2, low, x + RISER / 2, high)
+            for y, _ in self.tracks[net]:
+                via2(script, x, y)
+            self.areas[net] = label_area(x, (low + high) / 2)
+        for net, tracks in self.tracks.items():
+            for y, left in tracks:
+                # rows are centred on x = 0, so a track that starts at -left reaches every stripe of its row
+                ends = [left, -left]
+                if net in self.riser_x:
+                    ends += [self.riser_x[net] - RISER / 2 - 0.1, self.riser_x[net] + RISER / 2 + 0.1]
+                script.paint("m2", min(ends), y - TRACK / 2, max(ends), y + TRACK / 2)
+            if net not in self.riser_x:
+                y, left = tracks[0]
+                self.script.label(net, "m2", label_area(left + PAD_HALF_X + 0.3, y))
+        return self.extent(content)
 
 
-def pair_caps(params, node, first, second):
-    net = params.pair_nets(node)
-    caps = [Cap(params.cap_w, net["g"], net["w"]) for _ in range(params.hold)]
-    return caps + [Cap(params.centre_w, net["m"], first), Cap(params.centre_w, net["m"], second)]
+def draw_rows(script, wiring, section, bottom):
+    """A section of any number of rows, listed from the bottom up, inside one ring.
+
+    The lowest row has its gates down and the others up, so only the lowest and the highest row can
+    strap dummy or isolation gates to the ring.
+    """
+    if len(section.rows) <= 2:
+        return draw_section(script, wiring, Section(section.tap, section.net, tuple(reversed(section.rows))), bottom)
+    rows = [MosRow(plan.device, plan.w, plan.l, plan.members, plan.placements, plan.dummies, plan.gate_nets,
+                   gates_up=index > 0) for index, plan in enumerate(section.rows)]
+    for index, plan in enumerate(section.rows[1:-1], start=1):
+        if plan.off_fingers():
+            raise ValueError(f"row {index} of a section on {section.net} has off gates but is neither the "
+                             "lowest nor the highest")
+    edge = MARGIN + RING_WIDTH + (WELL_OVER_TAP if section.tap == "n" else 0.0)
+    y = bottom + edge
+    content, off_gates = None, []
+    for row in rows:
+        gate, width, lanes = row_heights(row)
+        if row.gates_up:
+            origin = y + lanes + width / 2 + DIFF_SHIFT
+        else:
+            origin = y + gate + width / 2 - DIFF_SHIFT
+        box, gates = row.draw(script, wiring, kit.snap(origin))
+        content = box.union(content)
+        off_gates += gates
+        y = box.top + ROW_GAP
+
+    inner = content.grow(MARGIN)
+    outer = draw_ring(script, section.tap, inner)
+    off_gate_straps(script, off_gates, inner)
+    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
+    via1(script, band_x, band_y)
+    wiring.add(section.net, band_y, band_x - PAD_HALF_X)
+    if section.tap == "n":
+        well = outer.grow(WELL_OVER_TAP)
+        script.paint("nwell", well.left, well.bottom, well.right, well.top)
+        return well
+    return outer
+
+
+def stack(script, wiring, sections, bottom):
+    """Sections upwards from y = bottom. Returns the content box and each section's box."""
+    content, boxes = None, []
+    for section in sections:
+        box = draw_rows(script, wiring, section, bottom)
+        boxes.append(box)
+        content = box.union(content)
+        bottom = box.top + SECTION_GAP
+    return content, boxes
+
+
+def band_sections(params):
+    (inner,) = params.element_sections(*params.SIDES[0])
+    upper, lower = params.element_sections(*params.SIDES[1])
+    return inner, upper, lower
+
+
+def split_sections(params, side):
+    """A side's column, and the replica section that goes into the band to even the heights."""
+    sections = params.column_sections(side)
+    return sections[:-1], sections[-1]
+
+
+def draw_band(script, wiring, params, bottom):
+    """The elements of both sides about one centre, with both sides' band replicas below and the MiM
+    units above and below.
+
+    The inverting pair's section sits in the middle, and the other side's two rows above and below
+    it at equal distances, so both pseudo-resistors have their centroid at the middle section's
+    centre. The lower row is drawn with its gates down, as the mirror image of the upper. Returns the
+    content box and the y of that centre.
+    """
+    sides = [params.nets(side) for side, _, _ in params.SIDES]
+    holds = [Cap(params.cap_w, net["g"], net["w"]) for net in sides for _ in range(params.hold)]
+    line = draw_caps(script, wiring, holds, bottom)
+    content = line
+    y = line.top + SECTION_GAP
+    for side, _, _ in params.SIDES:
+        box = draw_rows(script, wiring, split_sections(params, side)[1], y)
+        content = content.union(box)
+        y = box.top + SECTION_GAP
+
+    inner, upper, lower = band_sections(params)
+    lower_box = draw_section(script, wiring, lower, y, flip=True)
+    inner_box = draw_section(script, wiring, inner, lower_box.top + SECTION_GAP)
+    upper_box = draw_section(script, wiring, upper, inner_box.top + SECTION_GAP)
+    content = content.union(lower_box).union(inner_box).union(upper_box)
+
+    centres = []
+    for net, (side, first, second) in zip(sides, params.SIDES):
+        centres += [Cap(params.centre_first, net["m"], first), Cap(params.centre_w, net["m"], second)]
+    content = content.union(draw_caps(script, wiring, centres, content.top + SECTION_GAP))
+    return content, (inner_box.bottom + inner_box.top) / 2, (lower_box.bottom, upper_box.top)
+
+
+def band_order(params):
+    """Band risers from left to right: the inverting side's nets, then the other side's, mirrored."""
+    order = []
+    for index, (side, first, second) in enumerate(params.SIDES):
+        net = params.nets(side)
+        nets = [first, second, net["m"], net["w"], net["g"], net["q"], net["d"]]
+        order += nets if index == 0 else nets[::-1]
+    return order
+
+
+def strap(script, y, left, right):
+    script.paint("m4", min(left, right) - BUS / 2, y - BUS / 2, max(left, right) + BUS / 2, y + BUS / 2)
+    for x in (left, right):
+        via3(script, x, y)
 
 
 def layout(params: PseudoRes, name):
     script = Script()
     script.start(name)
-    order = column_order(params)
-    count = len(order)
+    sides = [side for side, _, _ in params.SIDES]
 
-    # one column per pair, at a pitch taken from a trial column
+    # column geometry from a trial drawing
     trial = Script()
-    trial_wiring = Wiring(trial)
-    sample = order[0]
-    content = draw_column(trial, trial_wiring, params.pair_sections(*sample), pair_caps(params, *sample))
-    extent = trial_wiring.extent(content)
-    width = extent.right - extent.left
-    pitch = kit.snap(width + COLUMN_GAP)
+    column_box, column_boxes = stack(trial, Wiring(trial), split_sections(params, sides[0])[0], 0.0)
+    half = kit.snap((column_box.right - column_box.left) / 2)
+    follower_centre = (column_boxes[2].bottom + column_boxes[3].top) / 2
 
-    bus_nets = list(GLOBAL) + [f"{side}{index}" for side in "np" for index in range(1, params.pairs)]
+    # band, centred on x = 0, its elements level with the followers
+    trial = Script()
+    trial_box, trial_centre, _ = draw_band(trial, PlacedWiring(trial, 0.0), params, 0.0)
+    band_bottom = kit.snap(max(0.0, follower_centre - trial_centre))
+    band = PlacedWiring(script, kit.snap(trial_box.right + 1.0), keep=band_order(params))
+    band.order = band_order(params)
+    straps = {}
+    for index, side in enumerate(sides):
+        net = params.nets(side)
+        for step, role in enumerate(("m", "w", "g", "q", "d")):
+            straps[(side, role)] = kit.snap(band_bottom + trial_centre + (step - 2) * STRAP_PITCH * 2 + index * STRAP_PITCH)
+            band.reach(net[role], straps[(side, role)])
+    band_box, band_centre, _ = draw_band(script, band, params, band_bottom)
+    band_box = band.draw(band_box)
+    for net in PORTS:
+        band.script.port(net, "m3", band.areas[net])
+
+    # columns, the right one the mirror image of the left
+    bus_nets = list(GLOBAL)
     bus_y = {net: kit.snap(-SECTION_GAP - BUS / 2 - index * BUS_PITCH) for index, net in enumerate(bus_nets)}
-
-    columns, top = [], 0.0
-    for index, (node, first, second) in enumerate(order):
-        mirror = index >= count // 2
-        # x = 0 of a column is the centre of its rows, and a mirrored column has its risers on its left
-        centre = index * pitch - extent.left if not mirror else index * pitch + extent.right
-        view = script.shifted(centre, mirror)
-        wiring = Wiring(view)
-        box = draw_column(view, wiring, params.pair_sections(node, first, second),
-                          pair_caps(params, node, first, second))
-        for net in bus_nets:
-            if net in wiring.tracks:
-                wiring.reach(net, bus_y[net])
-        box = wiring.draw(box)
-        top = max(top, box.top)
-        columns.append((view, wiring, node))
-
-        # names of every riser, for extraction and the geometry check
-        for net, area in wiring.areas.items():
-            if net not in bus_nets and net not in ("out", "inn", "ref", "inp"):
-                view.label(net, "m3", area)
+    offsets = {sides[0]: kit.snap(band_box.left - COLUMN_GAP - half), sides[1]: kit.snap(band_box.right + COLUMN_GAP + half)}
+    top = band_box.top
+    columns = {}
+    for side in sides:
+        net = params.nets(side)
+        view = script.shifted(offsets[side], mirror=side == sides[1])
+        wiring = PlacedWiring(view, kit.snap(-half + 1.0), keep=GLOBAL + tuple(net[role] for role in "mwgqd"))
+        for bus in bus_nets:
+            wiring.reach(bus, bus_y[bus])
+        for role in "mwgqd":
+            wiring.reach(net[role], straps[(side, role)])
+        content, _ = stack(view, wiring, split_sections(params, side)[0], 0.0)
+        content = wiring.draw(content)
+        top = max(top, content.top)
+        columns[side] = (view, wiring)
+        for role in "mwgqd":
+            strap(script, straps[(side, role)], view.x(wiring.riser_x[net[role]]), band.riser_x[net[role]])
 
     # buses along the bottom, one via3 on each column's riser
-    left_edge, right_edge = 0.0, count * pitch - COLUMN_GAP
-    for net in bus_nets:
-        xs = [view.x(wiring.riser_x[net]) for view, wiring, _ in columns if net in wiring.riser_x]
-        y = bus_y[net]
-        script.paint("m4", min(xs + [left_edge]) - BUS, y - BUS / 2, max(xs) + BUS, y + BUS / 2)
+    left_edge = offsets[sides[0]] - half
+    right_edge = offsets[sides[1]] + half
+    for bus in bus_nets:
+        xs = [view.x(wiring.riser_x[bus]) for view, wiring in columns.values() if bus in wiring.riser_x]
+        y = bus_y[bus]
+        script.paint("m4", left_edge - BUS, y - BUS / 2, max(xs) + BUS, y + BUS / 2)
         for x in xs:
             via3(script, x, y)
 
@@ -97,43 +244,22 @@ def layout(params: PseudoRes, name):
     via2(script, band_x, bus_y["vss"])
     via3(script, band_x, bus_y["vss"])
     script.paint("m4", band_x - BUS, bus_y["vss"] - BUS / 2, left_edge, bus_y["vss"] + BUS / 2)
-
-    # ports in schematic order
-    ends = {}
-    for view, wiring, _ in columns:
-        for net in ("out", "inn", "ref", "inp"):
-            if net in wiring.areas:
-                ends[net] = (view, wiring.areas[net])
-    for net in ("out", "inn", "ref", "inp"):
-        view, area = ends[net]
-        view.port(net, "m3", area)
-    for net in ("vn", "vp", "vbc", "vdd", "vss"):
-        script.port(net, "m4", label_area(left_edge + 1.0, bus_y[net]))
-    for net in bus_nets:
-        if net not in GLOBAL:
-            script.label(net, "m4", label_area(left_edge + 1.0, bus_y[net]))
+    for bus in bus_nets:
+        script.port(bus, "m4", label_area(left_edge + 1.0, bus_y[bus]))
     return finish(script, name, outer), groups(params, name)
 
 
 def groups(params, name):
-    members, pair_groups, rings = [], [], []
-    for label, side in (("inverting", "n"), ("non_inverting", "p")):
-        chain = [(node, a, b) for node, a, b in pairs(params) if node.startswith(side)]
-        through = []
-        for node, a, b in chain:
-            through += [f"{node}m", b]
-        members.append({"name": label, "source": chain[0][1], "through": through[:-1], "drain": chain[-1][2]})
-        for node, a, b in chain:
-            pair_groups.append({"name": f"pair_{node}", "device": kit.model_name(params.device),
-                                "members": [{"name": node, "gate": f"{node}g", "source": a, "through": [f"{node}m"],
-                                             "drain": b}]})
-            rings.append({"name": f"ring_{node}w", "tap": "n", "net": f"{node}w", "encloses": [f"pair_{node}"]})
-    rings.append({"name": "ring_sub", "tap": "p", "net": "vss", "encloses": ["pseudo_resistors"]})
+    members = []
+    for side, first, second in params.SIDES:
+        net = params.nets(side)
+        members.append({"name": "inverting" if side == params.SIDES[0][0] else "non_inverting", "source": first,
+                        "through": [*net["first"], net["m"], *net["second"]], "drain": second})
+    rings = [{"name": "ring_sub", "tap": "p", "net": "vss", "encloses": ["pseudo_resistors"]}]
     return {
         "cell": name,
         "grid_um": kit.GRID_UM,
-        "groups": [{"name": "pseudo_resistors", "device": kit.model_name(params.device), "members": members},
-                   *pair_groups],
+        "groups": [{"name": "pseudo_resistors", "device": kit.model_name(params.device), "members": members}],
         "rings": rings,
     }
 
