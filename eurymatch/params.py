@@ -570,12 +570,15 @@ class PseudoRes(Primitive):
     cascode_l: float = 0.5
     cascode_fingers: int = 2
     shift_w: float = 4.0
-    shift_l: float = 20.0
+    shift_l: float = 10.0
     common_w: float = 1.0
     common_l: float = 10.0
     load_w: float = 0.42
     load_l: float = 8.0
     load: int = 5
+    self_w: float = 2.0
+    self_l: float = 0.35
+    self_fingers: int = 6
     hold: int = 1
     cap_w: float = 6.0
     centre_w: float = 2.0
@@ -586,14 +589,15 @@ class PseudoRes(Primitive):
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("pfet_01v8_lvt",), "the element of a pseudo-resistor")
-        for name in ("series", "replica", "replica_rows", "cascode_fingers", "load", "hold"):
+        for name in ("series", "replica", "replica_rows", "cascode_fingers", "self_fingers", "load", "hold"):
             _positive_int(name, getattr(self, name))
         sizes = ("follow_w", "follow_l", "source_w", "source_l", "mirror_w", "mirror_l", "cascode_w", "cascode_l",
-                 "shift_w", "shift_l", "common_w", "common_l", "load_w", "load_l", "cap_w", "centre_w", "centre_first")
+                 "shift_w", "shift_l", "common_w", "common_l", "load_w", "load_l", "self_w", "self_l", "cap_w", "centre_w",
+                 "centre_first")
         _snap_fields(self, sizes)
         pfet, nfet = "pfet_01v8_lvt", "nfet_01v8_lvt"
         for device, prefix in ((pfet, "follow"), (pfet, "source"), (nfet, "mirror"), (nfet, "cascode"),
-                               (nfet, "shift"), (nfet, "common"), (pfet, "load")):
+                               (nfet, "shift"), (nfet, "common"), (pfet, "load"), (pfet, "self")):
             _check_mos(device, getattr(self, f"{prefix}_w"), getattr(self, f"{prefix}_l"), (f"{prefix}_w", f"{prefix}_l"))
         for name in ("cap_w", "centre_w", "centre_first"):
             _check_size("cap_mim_m3_1", getattr(self, name), getattr(self, name), (name, name))
@@ -606,7 +610,7 @@ class PseudoRes(Primitive):
 
     def nets(self, side):
         """Nets of one side's pair, by role."""
-        names = ("m", "g", "w", "q", "d", "yw", "zw", "xw", "yq", "zq", "xq")
+        names = ("m", "g", "w", "q", "d", "t", "yw", "zw", "xw", "yq", "zq", "xq")
         nets = {role: f"{side}{role}" for role in names}
         nets["first"] = tuple(f"{side}a{step}" for step in range(1, self.series))
         nets["second"] = tuple(f"{side}b{step}" for step in range(1, self.series))
@@ -663,13 +667,18 @@ class PseudoRes(Primitive):
                      ((name, end - begin),), 0, ("vp",))
                  for name, begin, end in (("load_a", 0, split), ("load_b", split, self.load))]
         per_row = self.replica // self.replica_rows
-        replica = Row(self.device, self.w, self.l, {"replica": Member(g, d, q)}, (("replica", per_row),), 1, (g,))
+        replica = Row(self.device, self.w, self.l, {"replica": Member(g, net["t"], q)}, (("replica", per_row),), 1,
+                      (g,))
+        # a wide device at the replica's gate holds the replica's drain a few kT/q below its source
+        cascode = Row(self.device, self.self_w, self.self_l, {"self": Member(g, d, net["t"])},
+                      (("self", self.self_fingers),), 0, (g,))
 
         # rows from the bottom up; only the lowest and highest row of a section may hold off gates
         sections = [Section("p", "vss", (cascodes, shift, common, mirrors)),
                     Section("n", "vdd", (sources, *loads)),
                     Section("n", net["yq"], (followers[1],)), Section("n", net["yw"], (followers[0],))]
-        sections += [Section("n", q, (replica, replica)) for _ in range(self.replica_rows // 2)]
+        sections += [Section("n", q, (replica, cascode, replica) if index == 0 else (replica, replica))
+                     for index in range(self.replica_rows // 2)]
         return sections
 
     def all_sections(self):
@@ -683,39 +692,42 @@ class PseudoRes(Primitive):
 class PrBias(Primitive):
     """ipr into an NMOS diode, and the lines vn, vp and vbc of pseudo_res.
 
-    The diode on ipr is ratio times as wide as the finger of w by l that feeds the PMOS diode on vp,
-    and vbc is a stack of stack gate devices fed by vbc_sources PMOS units of punit_w by punit_l.
+    The diode on ipr is ratio fingers of w by l, and feed such fingers carry the current of the PMOS
+    diode on vp, so every copy of vn is a whole number of identical fingers. vbc is a stack of stack
+    gate devices fed by vbc_sources PMOS units of punit_w by punit_l.
     """
 
     device: str = "nfet_01v8_lvt"
-    w: float = 10.0
-    l: float = 20.0
-    ratio: int = 3
+    w: float = 4.0
+    l: float = 10.0
+    ratio: int = 8
+    feed: int = 3
     punit_w: float = 0.42
     punit_l: float = 8.0
     vbc_sources: int = 2
-    stack: int = 6
+    stack: int = 8
     gate_w: float = 1.0
     gate_l: float = 4.0
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("nfet_01v8_lvt",), "the mirror unit of pr_bias")
-        for name in ("ratio", "vbc_sources", "stack"):
+        for name in ("ratio", "feed", "vbc_sources", "stack"):
             _positive_int(name, getattr(self, name))
+        if self.ratio % 4:
+            _refuse("ratio", f"{self.ratio} diode fingers do not fill two rows of an even count")
         _snap_fields(self, ("punit_w", "punit_l", "gate_w", "gate_l"))
-        _check_mos("nfet_01v8_lvt", kit.snap(self.ratio * self.w / 4), self.l, ("ratio", "l"))
         _check_mos("pfet_01v8_lvt", self.punit_w, self.punit_l, ("punit_w", "punit_l"))
         _check_mos("nfet_01v8_lvt", self.gate_w, self.gate_l, ("gate_w", "gate_l"))
         _units_only(self, "pr_bias")
 
     def sections(self):
-        """The NMOS diode, the finger that feeds vp with the vbc stack, and the PMOS diode with vbc's sources."""
+        """The NMOS diode in two rows, the fingers that feed vp with the vbc stack, and the PMOS diode with
+        vbc's sources."""
         nfet, pfet = self.device, "pfet_01v8_lvt"
-        # the diode in two rows of two fingers, so that no n-diffusion lies far from a p-tap (LU.2)
-        diode = Row(nfet, kit.snap(self.ratio * self.w / 4), self.l, {"ipr": Member("ipr", "ipr", "vss")},
-                    (("ipr", 2),), 0, ("ipr",))
-        feed = Row(nfet, self.w, self.l, {"feed": Member("ipr", "vp", "vss")}, (("feed", 1),), 0, ("ipr",))
+        diode = Row(nfet, self.w, self.l, {"ipr": Member("ipr", "ipr", "vss")}, (("ipr", self.ratio // 2),), 0,
+                    ("ipr",))
+        feed = Row(nfet, self.w, self.l, {"feed": Member("ipr", "vp", "vss")}, (("feed", self.feed),), 0, ("ipr",))
         through = tuple(f"vbc{step}" for step in range(self.stack - 1, 0, -1))
         stack = Row(nfet, self.gate_w, self.gate_l, {"vbc": Member("vbc", "vbc", "vss", through)},
                     (("vbc", self.stack),), 0, ("vbc",))

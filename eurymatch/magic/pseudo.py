@@ -1,7 +1,7 @@
 from .. import kit
 from ..params import PrBias, PseudoRes
 from ..rows import Section
-from .block import ROW_GAP, SECTION_GAP, Cap, column_layout, draw_caps, draw_section, row_heights, via3
+from .block import CAP_GAP, PLATE_OVER, ROW_GAP, SECTION_GAP, Cap, column_layout, draw_section, draw_unit, row_heights, via3
 from .draw import (MARGIN, PAD_HALF_X, RING_WIDTH, RISER, RISER_PITCH, TRACK, WELL_OVER_TAP, Box, Script, draw_ring,
                    finish, label_area, via1, via2)
 from .row import DIFF_SHIFT, MosRow, Wiring, off_gate_straps
@@ -20,10 +20,11 @@ class PlacedWiring(Wiring):
     A net on one track is labelled there, so that extraction and the geometry check still name it.
     """
 
-    def __init__(self, script, start, keep=()):
+    def __init__(self, script, start, keep=(), positions=None):
         super().__init__(script)
         self.start = start
         self.keep = set(keep)
+        self.positions = positions or {}
 
     def risers(self):
         needed = [net for net in self.tracks if len(self.tracks[net]) > 1 or net in self.keep or net in self.reaches]
@@ -32,16 +33,25 @@ class PlacedWiring(Wiring):
             needed = [net for net in order if net in needed] + [net for net in needed if net not in order]
         return needed
 
+    def riser_positions(self):
+        found, index = {}, 0
+        for net in self.risers():
+            if net in self.positions:
+                found[net] = self.positions[net]
+            else:
+                found[net] = kit.snap(self.start + index * RISER_PITCH)
+                index += 1
+        return found
+
     def extent(self, content):
-        right = self.start + (len(self.risers()) - 1) * RISER_PITCH + RISER / 2 + 0.1
-        return content.union(Box(content.left, content.bottom, right, content.top))
+        xs = list(self.riser_positions().values())
+        if not xs:
+            return content
+        return content.union(Box(min(xs) - RISER / 2 - 0.1, content.bottom, max(xs) + RISER / 2 + 0.1, content.top))
 
     def draw(self, content):
         script = self.script
-        risers = self.risers()
-        right = self.extent(content).right
-        for index, net in enumerate(risers):
-            x = kit.snap(self.start + index * RISER_PITCH)
+        for net, x in self.riser_positions().items():
             self.riser_x[net] = x
             ys = [y for y, _ in self.tracks[net]] + self.reaches.get(net, [])
             low, high = min(ys) - 0.25, max(ys) + 0.25
@@ -126,36 +136,71 @@ def split_sections(params, side):
     return sections[:-1], sections[-1]
 
 
+def new_tracks(wiring, before):
+    """Tracks added since the snapshot before, by net."""
+    return {net: tracks[len(before.get(net, [])):] for net, tracks in wiring.tracks.items()
+            if len(tracks) > len(before.get(net, []))}
+
+
+def snapshot(wiring):
+    return {net: list(tracks) for net, tracks in wiring.tracks.items()}
+
+
+def cap_over(script, cap, centre_x, tracks):
+    """One MiM unit over a section, its plates taken down to that section's tracks of their nets.
+
+    Each plate goes to the lowest track of its net, and the unit sits just above the higher of the
+    two, so its metal3 stubs run straight down.
+    """
+    top_y = min(y for y, _ in tracks[cap.top])
+    bottom_y = min(y for y, _ in tracks[cap.bottom])
+    base = max(top_y, bottom_y) - TRACK / 2
+    top_x, bottom_x, edge = draw_unit(script, cap.side, cap.side, centre_x, base, 1, top_y, bottom_y)
+    half = cap.side / 2 + PLATE_OVER
+    return Box(centre_x - half, base, centre_x + half, edge)
+
+
 def draw_band(script, wiring, params, bottom):
-    """The elements of both sides about one centre, with both sides' band replicas below and the MiM
-    units above and below.
+    """Both sides' band replicas, then the elements of both sides about one centre, with the MiM units
+    over the elements' sections.
 
     The inverting pair's section sits in the middle, and the other side's two rows above and below
     it at equal distances, so both pseudo-resistors have their centroid at the middle section's
     centre. The lower row is drawn with its gates down, as the mirror image of the upper. Returns the
     content box and the y of that centre.
     """
-    sides = [params.nets(side) for side, _, _ in params.SIDES]
-    holds = [Cap(params.cap_w, net["g"], net["w"]) for net in sides for _ in range(params.hold)]
-    line = draw_caps(script, wiring, holds, bottom)
-    content = line
-    y = line.top + SECTION_GAP
+    content, y = None, bottom
     for side, _, _ in params.SIDES:
         box = draw_rows(script, wiring, split_sections(params, side)[1], y)
-        content = content.union(box)
+        content = box.union(content)
         y = box.top + SECTION_GAP
 
     inner, upper, lower = band_sections(params)
-    lower_box = draw_section(script, wiring, lower, y, flip=True)
-    inner_box = draw_section(script, wiring, inner, lower_box.top + SECTION_GAP)
-    upper_box = draw_section(script, wiring, upper, inner_box.top + SECTION_GAP)
-    content = content.union(lower_box).union(inner_box).union(upper_box)
+    tracks = []
+    for section, flip in ((lower, True), (inner, False), (upper, False)):
+        before = snapshot(wiring)
+        box = draw_section(script, wiring, section, y, flip=flip)
+        tracks.append((box, new_tracks(wiring, before)))
+        content = content.union(box)
+        y = box.top + SECTION_GAP
+    (lower_box, lower_tracks), (inner_box, inner_tracks), (upper_box, upper_tracks) = tracks
 
-    centres = []
-    for net, (side, first, second) in zip(sides, params.SIDES):
-        centres += [Cap(params.centre_first, net["m"], first), Cap(params.centre_w, net["m"], second)]
-    content = content.union(draw_caps(script, wiring, centres, content.top + SECTION_GAP))
-    return content, (inner_box.bottom + inner_box.top) / 2, (lower_box.bottom, upper_box.top)
+    # capacitors over the wells they load, the inverting side's beside each other over its section
+    (near, first, second), (far, far_first, far_second) = params.SIDES
+    net, other = params.nets(near), params.nets(far)
+    spread = kit.snap(params.cap_w / 2 + PLATE_OVER + CAP_GAP + params.centre_w / 2 + PLATE_OVER)
+    placed = [
+        cap_over(script, Cap(params.centre_first, net["m"], first), -spread, inner_tracks),
+        cap_over(script, Cap(params.cap_w, net["g"], net["w"]), 0.0, inner_tracks),
+        cap_over(script, Cap(params.centre_w, net["m"], second), spread, inner_tracks),
+        cap_over(script, Cap(params.centre_first, other["m"], far_first), -spread, upper_tracks),
+        # off the middle, so that its plate, which reaches above its section, misses the stubs above
+        cap_over(script, Cap(params.cap_w, other["g"], other["w"]), -spread, lower_tracks),
+        cap_over(script, Cap(params.centre_w, other["m"], far_second), spread, lower_tracks),
+    ]
+    for box in placed:
+        content = content.union(box)
+    return content, (inner_box.bottom + inner_box.top) / 2, placed
 
 
 def band_order(params):
@@ -185,22 +230,31 @@ def layout(params: PseudoRes, name):
     half = kit.snap((column_box.right - column_box.left) / 2)
     follower_centre = (column_boxes[2].bottom + column_boxes[3].top) / 2
 
-    # band, centred on x = 0, its elements level with the followers
+    # band, centred on x = 0, its elements level with the followers; each side's risers on its own flank
     trial = Script()
     trial_box, trial_centre, _ = draw_band(trial, PlacedWiring(trial, 0.0), params, 0.0)
     band_bottom = kit.snap(max(0.0, follower_centre - trial_centre))
-    band = PlacedWiring(script, kit.snap(trial_box.right + 1.0), keep=band_order(params))
-    band.order = band_order(params)
+    positions = {}
+    for index, (side, first, second) in enumerate(params.SIDES):
+        net = params.nets(side)
+        sign = -1 if index == 0 else 1
+        edge = trial_box.left if index == 0 else trial_box.right
+        for step, riser in enumerate([net["m"], net["w"], net["g"], net["q"], net["t"], first, second]):
+            positions[riser] = kit.snap(edge + sign * (1.0 + step * RISER_PITCH))
+    band = PlacedWiring(script, 0.0, keep=tuple(positions), positions=positions)
     straps = {}
     for index, side in enumerate(sides):
         net = params.nets(side)
-        for step, role in enumerate(("m", "w", "g", "q", "d")):
-            straps[(side, role)] = kit.snap(band_bottom + trial_centre + (step - 2) * STRAP_PITCH * 2 + index * STRAP_PITCH)
+        for step, role in enumerate(("m", "w", "g", "q", "t")):
+            straps[(side, role)] = kit.snap(band_bottom + trial_centre + (step - 2) * STRAP_PITCH)
             band.reach(net[role], straps[(side, role)])
     band_box, band_centre, _ = draw_band(script, band, params, band_bottom)
     band_box = band.draw(band_box)
-    for net in PORTS:
-        band.script.port(net, "m3", band.areas[net])
+    for net, area in band.areas.items():
+        if net in PORTS:
+            script.port(net, "m3", area)
+        else:
+            script.label(net, "m3", area)
 
     # columns, the right one the mirror image of the left
     bus_nets = list(GLOBAL)
@@ -211,16 +265,19 @@ def layout(params: PseudoRes, name):
     for side in sides:
         net = params.nets(side)
         view = script.shifted(offsets[side], mirror=side == sides[1])
-        wiring = PlacedWiring(view, kit.snap(-half + 1.0), keep=GLOBAL + tuple(net[role] for role in "mwgqd"))
+        wiring = PlacedWiring(view, kit.snap(-half + 1.0), keep=GLOBAL + tuple(net[role] for role in "mwgqt"))
         for bus in bus_nets:
             wiring.reach(bus, bus_y[bus])
-        for role in "mwgqd":
+        for role in "mwgqt":
             wiring.reach(net[role], straps[(side, role)])
         content, _ = stack(view, wiring, split_sections(params, side)[0], 0.0)
         content = wiring.draw(content)
         top = max(top, content.top)
         columns[side] = (view, wiring)
-        for role in "mwgqd":
+        for riser, area in wiring.areas.items():
+            if riser not in GLOBAL:
+                view.label(riser, "m3", area)
+        for role in "mwgqt":
             strap(script, straps[(side, role)], view.x(wiring.riser_x[net[role]]), band.riser_x[net[role]])
 
     # buses along the bottom, one via3 on each column's riser
