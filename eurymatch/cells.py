@@ -20,7 +20,7 @@ CELLS = {
     "mirror_degen_tail_small": MirrorDegen(device="pfet_01v8_lvt", w=10, l=7.5, outputs=("tail",), ratio=32,
                                            reference_series=2, fingers=2, pattern="common_centroid_2d", dummies=1,
                                            rows=4, res_w=0.69, res_l=9.9, res_segments=1),
-    "pseudo_res": PseudoRes(w=0.42, l=3.5, series=4, replica=16),
+    "pseudo_res": PseudoRes(w=0.42, l=3.5, series=4, replica=16, load=8, shift_w=3, centre_first=2.5),
     "pr_bias": PrBias(w=4, l=10, ratio=8, feed=3, stack=8),
     "mirror_cascode": MirrorCascode(w=2, l=4, fingers=2, cascode_w=2, cascode_l=1, cascode_fingers=2,
                                     bias_w=0.42, bias_l=12),

@@ -569,27 +569,28 @@ class PseudoRes(Primitive):
     cascode_w: float = 2.0
     cascode_l: float = 0.5
     cascode_fingers: int = 2
-    shift_w: float = 4.0
+    shift_w: float = 3.0
     shift_l: float = 10.0
     common_w: float = 1.0
     common_l: float = 10.0
     load_w: float = 0.42
     load_l: float = 8.0
-    load: int = 5
+    load: int = 8
+    load_row: int = 3
     self_w: float = 2.0
     self_l: float = 0.35
     self_fingers: int = 6
     hold: int = 1
     cap_w: float = 6.0
     centre_w: float = 2.0
-    centre_first: float = 2.15
+    centre_first: float = 2.5
 
     SIDES = (("n1", "out", "inn"), ("p1", "ref", "inp"))
 
     def __post_init__(self):
         super().__post_init__()
         _one_of("device", self.device, ("pfet_01v8_lvt",), "the element of a pseudo-resistor")
-        for name in ("series", "replica", "replica_rows", "cascode_fingers", "self_fingers", "load", "hold"):
+        for name in ("series", "replica", "replica_rows", "cascode_fingers", "self_fingers", "load", "load_row", "hold"):
             _positive_int(name, getattr(self, name))
         sizes = ("follow_w", "follow_l", "source_w", "source_l", "mirror_w", "mirror_l", "cascode_w", "cascode_l",
                  "shift_w", "shift_l", "common_w", "common_l", "load_w", "load_l", "self_w", "self_l", "cap_w", "centre_w",
@@ -659,13 +660,13 @@ class PseudoRes(Primitive):
         sources = Row(pfet, self.source_w, self.source_l,
                       {"source_w": Member("vp", "vdd", net["yw"]), "source_q": Member("vp", net["yq"], "vdd")},
                       (("source_w", 1), ("source_q", 1)), 0, ("vp",))
-        # the load stack in two rows of about half each
+        # the load stack in rows of at most load_row devices
         nets = ("vdd", *net["loads"], g)
-        split = (self.load + 1) // 2
+        bounds = list(range(0, self.load, self.load_row)) + [self.load]
         loads = [Row(pfet, self.load_w, self.load_l,
-                     {name: Member("vp", nets[end], nets[begin], nets[begin + 1:end])},
-                     ((name, end - begin),), 0, ("vp",))
-                 for name, begin, end in (("load_a", 0, split), ("load_b", split, self.load))]
+                     {f"load_{chr(ord('a') + index)}": Member("vp", nets[end], nets[begin], nets[begin + 1:end])},
+                     ((f"load_{chr(ord('a') + index)}", end - begin),), 0, ("vp",))
+                 for index, (begin, end) in enumerate(zip(bounds, bounds[1:]))]
         per_row = self.replica // self.replica_rows
         replica = Row(self.device, self.w, self.l, {"replica": Member(g, net["t"], q)}, (("replica", per_row),), 1,
                       (g,))

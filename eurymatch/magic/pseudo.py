@@ -6,7 +6,8 @@ from .draw import (MARGIN, PAD_HALF_X, RING_WIDTH, RISER, RISER_PITCH, TRACK, WE
                    finish, label_area, via1, via2)
 from .row import DIFF_SHIFT, MosRow, Wiring, off_gate_straps
 
-COLUMN_GAP = 2.0         # a column's riser to the band's ring
+COLUMN_GAP = 1.5         # a column's well to the band's well, past the 1.27 um n-well spacing
+GAP = 1.3                # section to section, well edge to well edge
 BUS = 0.5                # metal4 bus and strap width
 BUS_PITCH = 1.0
 STRAP_PITCH = 1.0
@@ -120,7 +121,7 @@ def stack(script, wiring, sections, bottom):
         box = draw_rows(script, wiring, section, bottom)
         boxes.append(box)
         content = box.union(content)
-        bottom = box.top + SECTION_GAP
+        bottom = box.top + GAP
     return content, boxes
 
 
