@@ -9,11 +9,8 @@ vinn inn ref 0
 vd out inn 0
 xdut out inn ref ref ipr vp vbc vdd 0 pseudo_res
 .nodeset v(vp)={vdd - 0.35} v(vbc)=0.4 v(ipr)=0.23
-.nodeset v(xdut.n1)=0.45 v(xdut.p1)=0.45
-.nodeset v(xdut.n1m)=0.45 v(xdut.n1w)=0.45 v(xdut.n1y)=0.75 v(xdut.n1g)=0.4 v(xdut.n1d)=0.12
-.nodeset v(xdut.n2m)=0.45 v(xdut.n2w)=0.45 v(xdut.n2y)=0.75 v(xdut.n2g)=0.4 v(xdut.n2d)=0.12
-.nodeset v(xdut.p1m)=0.45 v(xdut.p1w)=0.45 v(xdut.p1y)=0.75 v(xdut.p1g)=0.4 v(xdut.p1d)=0.12
-.nodeset v(xdut.p2m)=0.45 v(xdut.p2w)=0.45 v(xdut.p2y)=0.75 v(xdut.p2g)=0.4 v(xdut.p2d)=0.12
+.nodeset v(xdut.n1m)=0.45 v(xdut.n1w)=0.45 v(xdut.n1q)=0.45 v(xdut.n1yw)=0.75 v(xdut.n1yq)=0.75 v(xdut.n1g)=0.4 v(xdut.n1d)=0.12
+.nodeset v(xdut.p1m)=0.45 v(xdut.p1w)=0.45 v(xdut.p1q)=0.45 v(xdut.p1yw)=0.75 v(xdut.p1yq)=0.75 v(xdut.p1g)=0.4 v(xdut.p1d)=0.12
 
 .control
 dc vd -0.2 0.2 1m

@@ -1,168 +1,305 @@
+import math
 import re
 from collections import Counter
-from pathlib import Path
+from string import ascii_lowercase
 
 import pytest
 
-from eurymatch import spice
-from eurymatch.magic import pseudo
+from eurymatch import kit, spice
 from eurymatch.cells import CELLS
 from eurymatch.params import PrBias, PseudoRes
 
-STUDY = Path(__file__).resolve().parent.parent / "study/pseudo_res/followed.inc"
-DEVICE = re.compile(r"^X\w+ .*? (sky130_fd_pr__\w+) W=([\d.]+) L=([\d.]+)(?: m=(\S+))?")
-# units in parallel, which the writer gives as m and again as mult
-UNITS = re.compile(r" m=(\d+) mult=\1$")
+DEVICE = re.compile(r"^(X\w+) (.+?) (sky130_fd_pr__\w+) W=(\S+) L=(\S+)(?: m=(\S+) mult=(\S+))?$")
+PORTS = ("out", "inn", "ref", "inp", "vn", "vp", "vbc", "vdd", "vss")
+PFET, NFET, MIM = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__cap_mim_m3_1"
+VARIED = PseudoRes(w=0.5, l=4.2, series=3, replica=24, replica_rows=2, load=5, load_row=2, self_w=1.5, self_l=0.5,
+                   self_fingers=4, hold=2, cap_w=8)
 
 
-def devices(lines, parameters=None):
-    """Count of (model, W, L) weighted by m, for instance lines of kit devices."""
-    found = Counter()
-    for line in lines:
-        match = DEVICE.match(line)
-        if not match:
+def instances(text):
+    """Instance name to (nets, model, W, L, units) of every kit device; units is None without m."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
             continue
-        model, w, l, m = match.groups()
-        count = m or "1"
-        if count.startswith("{"):
-            count = str(eval(count.strip("{}"), {}, dict(parameters)))
-        found[(model, float(w), float(l))] += int(float(count))
+        match = DEVICE.match(line)
+        assert match, line
+        name, nets, model, w, l, m, mult = match.groups()
+        assert m == mult, line
+        found[name] = (tuple(nets.split()), model, float(w), float(l), None if m is None else int(m))
     return found
 
 
-def subckt(text, name):
-    body = text[text.index(f".subckt {name} "):]
-    return body[:body.index(".ends")].splitlines()
+def electrical(devices):
+    """Devices whatever their names. Drain and source of a transistor swap freely, as the layout may draw
+    either way round, and a device without m is one unit."""
+    found = Counter()
+    for nets, model, w, l, units in devices:
+        units = 1 if units is None else units
+        if model != MIM:
+            drain, gate, source, body = nets
+            nets = (frozenset((drain, source)), gate, body)
+        found[(nets, model, w, l, units)] += 1
+    return found
 
 
-def study_parameters(lines):
-    values = {}
-    for line in lines:
-        if line.startswith(".param"):
-            for key, value in re.findall(r"(\w+)=(\S+)", line):
-                values[key] = float(value)
-    return values
+def expected_side(params, side, first, second):
+    """Every device of one side but the off fingers, written out from the fields of params."""
+    net = params.nets(side)
+    found = []
+
+    def add(drain, gate, source, body, model, w, l, units=1):
+        found.append(((drain, gate, source, body), model, w, l, units))
+
+    # elements, series units from each end to m
+    for end, inner in ((first, net["first"]), (second, net["second"])):
+        chain = [end, *inner, net["m"]]
+        assert len(chain) == params.series + 1
+        for step in range(1, params.series + 1):
+            add(chain[step], net["g"], chain[step - 1], net["w"], PFET, params.w, params.l)
+
+    # replica, its cascode, and the level shift
+    add(net["t"], net["g"], net["q"], net["q"], PFET, params.w, params.l, params.replica)
+    add(net["d"], net["g"], net["t"], net["q"], PFET, params.self_w, params.self_l, params.self_fingers)
+    add(net["d"], "vn", "vss", "vss", NFET, params.shift_w, params.shift_l)
+    add(net["g"], "vbc", net["d"], "vss", NFET, params.common_w, params.common_l)
+    stack = ["vdd", *net["loads"], net["g"]]
+    assert len(stack) == params.load + 1
+    for step in range(1, params.load + 1):
+        add(stack[step], "vp", stack[step - 1], "vdd", PFET, params.load_w, params.load_l)
+
+    # followers of m, one for each well
+    for role, well in (("w", net["w"]), ("q", net["q"])):
+        top, bottom, cascode = net[f"y{role}"], net[f"z{role}"], net[f"x{role}"]
+        add(top, "vp", "vdd", "vdd", PFET, params.source_w, params.source_l)
+        add(bottom, net["m"], top, top, PFET, params.follow_w, params.follow_l)
+        add(well, well, top, top, PFET, params.follow_w, params.follow_l)
+        add(bottom, bottom, "vss", "vss", NFET, params.mirror_w, params.mirror_l)
+        add(cascode, bottom, "vss", "vss", NFET, params.mirror_w, params.mirror_l)
+        add(well, "vbc", cascode, "vss", NFET, params.cascode_w, params.cascode_l, params.cascode_fingers)
+
+    # MiM, the plate on the quiet node first
+    found += [((net["g"], net["w"]), MIM, params.cap_w, params.cap_w, params.hold),
+              ((net["m"], first), MIM, params.centre_first, params.centre_first, None),
+              ((net["m"], second), MIM, params.centre_w, params.centre_w, None)]
+    return found
 
 
-def test_each_pair_has_the_study_devices():
-    study = subckt(STUDY.read_text(), "prpair")
-    expected = devices(study, study_parameters(study))
-    params = CELLS["pseudo_res"]
-    lines = spice.netlist(params, "pseudo_res").splitlines()
-    # dummies (OFF) are the layout's and have no place in the study
-    pair = [line for line in lines if line.startswith("XN1") and not line.startswith("XN1OFF")]
-    assert devices(pair) == expected
-    assert len([line for line in lines if line.startswith("X") and "OFF" not in line.split()[0]]) == 4 * len(pair)
+def params_nets(params):
+    nets = set(PORTS)
+    for side, _, _ in params.SIDES:
+        for value in params.nets(side).values():
+            nets.update(value if isinstance(value, tuple) else (value,))
+    return nets
 
 
-def test_pr_bias_has_the_study_devices():
-    study = subckt(STUDY.read_text(), "prbias")
-    expected = devices(study, study_parameters(study))
-    lines = [line for line in spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines() if not line.startswith("XOFF")]
-    assert devices(lines) == expected
-
-
-def test_pairs_chain_from_out_to_inn():
-    lines = spice.netlist(PseudoRes(w=1, l=10, pairs=3), "demo").splitlines()
-    assert "XN1E1 out n1g n1m n1w sky130_fd_pr__pfet_01v8_lvt W=1 L=10" in lines
-    assert "XN2E1 n1 n2g n2m n2w sky130_fd_pr__pfet_01v8_lvt W=1 L=10" in lines
-    assert "XN3E2 inn n3g n3m n3w sky130_fd_pr__pfet_01v8_lvt W=1 L=10" in lines
-    assert "XP3E2 inp p3g p3m p3w sky130_fd_pr__pfet_01v8_lvt W=1 L=10" in lines
-
-
-def test_load_is_a_stack_from_vdd_to_the_gate():
-    lines = [line for line in spice.netlist(PseudoRes(w=1, l=10, load=3), "demo").splitlines()
-             if line.startswith("XN1LOAD")]
-    assert [line.split()[1:4] for line in lines] == [["n1l1", "vp", "vdd"], ["n1l2", "vp", "n1l1"], ["n1g", "vp", "n1l2"]]
-
-
-def test_no_own_subcircuit_gets_m():
-    for cell in ("pseudo_res", "pr_bias"):
-        for line in spice.netlist(CELLS[cell], cell).splitlines():
-            if line.startswith("X") and " m=" in line:
-                assert "sky130_fd_pr__" in line
-
+# REFUSED VALUES
 
 @pytest.mark.parametrize("field, fields", [
     ("device", {"device": "nfet_01v8_lvt"}),
-    ("replica", {"replica": 0}),
-    ("load", {"load": 1.5}),
+    ("device", {"device": "pfet_01v8"}),
+    ("l", {"l": 0.3}),
+    ("w", {"w": 0.3}),
     ("follow_l", {"follow_l": 0.3}),
+    ("shift_l", {"shift_l": 25}),
+    ("cascode_l", {"cascode_l": 0.1}),
+    ("load_w", {"load_w": 0.2}),
+    ("series", {"series": 0}),
+    ("replica", {"replica": 0}),
+    ("replica_rows", {"replica_rows": -2}),
+    ("load", {"load": 1.5}),
+    ("hold", {"hold": 0}),
+    ("cascode_fingers", {"cascode_fingers": True}),
+    ("self_w", {"self_w": 0.3}),
+    ("self_w", {"self_w": 120}),
+    ("self_l", {"self_l": 0.1}),
+    ("self_fingers", {"self_fingers": 0}),
+    ("self_fingers", {"self_fingers": 2.5}),
+    ("load_row", {"load_row": 0}),
+    ("load_row", {"load_row": True}),
+    ("replica_rows", {"replica": 30, "replica_rows": 4}),
+    ("replica_rows", {"replica": 20, "replica_rows": 4}),
+    ("replica_rows", {"replica": 18, "replica_rows": 3}),
     ("cap_w", {"cap_w": 40}),
+    ("cap_w", {"cap_w": 1.5}),
     ("centre_w", {"centre_w": 1}),
+    ("centre_first", {"centre_first": 31}),
     ("multiplier", {"multiplier": 2}),
+    ("multiplier", {"fingers": 2}),
 ])
 def test_pseudo_res_refuses(field, fields):
     with pytest.raises(ValueError, match=rf"^{field}:"):
-        PseudoRes(**{"w": 1, "l": 10, **fields})
+        PseudoRes(**{"w": 0.42, "l": 4.2, **fields})
+
+
+def test_pseudo_res_takes_the_edges():
+    PseudoRes(w=0.42, l=4.2, cap_w=kit.MIM_MAX, centre_w=kit.MIM_MIN, replica=12, replica_rows=2)
 
 
 @pytest.mark.parametrize("field, fields", [
     ("device", {"device": "pfet_01v8_lvt"}),
     ("ratio", {"ratio": 0}),
+    ("ratio", {"ratio": 6}),
+    ("ratio", {"ratio": 10}),
+    ("feed", {"feed": 0}),
+    ("feed", {"feed": 1.5}),
+    ("vbc_sources", {"vbc_sources": 0}),
+    ("stack", {"stack": 2.0}),
     ("gate_l", {"gate_l": 0.1}),
-    ("l", {"l": 0.3}),
+    ("punit_l", {"punit_l": 0.3}),
+    ("l", {"l": 0.1}),
+    ("w", {"w": 120}),
+    ("multiplier", {"multiplier": 3}),
 ])
 def test_pr_bias_refuses(field, fields):
     with pytest.raises(ValueError, match=rf"^{field}:"):
         PrBias(**fields)
 
 
-# LAYOUT PLAN
+# PSEUDO_RES NETLIST
 
-def test_every_off_finger_is_shorted():
-    # a finger between two different nets would leak into a bias line, or join an end to its well
-    params = CELLS["pseudo_res"]
-    sections = [section for node, a, b in pseudo.pairs(params) for section in params.pair_sections(node, a, b)]
-    for section in sections + CELLS["pr_bias"].sections():
-        for row in section.rows:
-            assert all(left == right for left, right in row.off_fingers()), row.placements
-
-
-def test_plan_holds_every_device_once():
-    params = CELLS["pseudo_res"]
-    fingers = Counter()
-    for section in params.pair_sections("n1", "out", "n1"):
-        for row in section.rows:
-            for name, count in row.placements:
-                fingers[name] += count
-    assert fingers == {"buffer": 40, "cascode": 40, "common": 8, "sink": 4, "source": 8, "load": 5,
-                       "follow": 1, "copy": 1, "e1": 1, "e2": 1, "replica": 20}
-
-
-def test_off_devices_follow_the_plan():
-    lines = spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines()
-    off = [line for line in lines if line.startswith("XOFF")]
-    counted = sum(int(UNITS.search(line).group(1)) for line in off)
-    rows = [row for section in CELLS["pr_bias"].sections() for row in section.rows]
-    assert counted == sum(len(row.off_fingers()) for row in rows) == 2 * len(rows)
-
-
-def test_bias_rows_alternate_their_diode_halves():
-    rows = [row.placements for row in CELLS["pr_bias"].sections()[0].rows]
-    assert rows == [(("ipr", 4), ("vp", 2), ("ipr", 2)), (("ipr", 2), ("vp", 2), ("ipr", 4))]
-
-
-def test_bias_refuses_odd_split():
-    with pytest.raises(ValueError, match=r"^rows:"):
-        PrBias(rows=4).sections()
+def test_committed_pseudo_res_lines():
+    lines = spice.netlist(CELLS["pseudo_res"], "pseudo_res").splitlines()
+    for line in (
+        ".subckt pseudo_res out inn ref inp vn vp vbc vdd vss",
+        "XN1E11 n1a1 n1g out n1w sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5",
+        "XN1E14 n1m n1g n1a3 n1w sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5",
+        "XN1E21 n1b1 n1g inn n1w sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5",
+        "XN1E24 n1m n1g n1b3 n1w sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5",
+        "XN1REPLICA n1t n1g n1q n1q sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5 m=16 mult=16",
+        "XN1SELF n1d n1g n1t n1q sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=6 mult=6",
+        "XN1SHIFT n1d vn vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=10 m=1 mult=1",
+        "XN1COMMON n1g vbc n1d vss sky130_fd_pr__nfet_01v8_lvt W=1 L=10 m=1 mult=1",
+        "XN1LOAD_A1 n1l1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8",
+        "XN1LOAD_B1 n1l4 vp n1l3 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8",
+        "XN1LOAD_C2 n1g vp n1l7 vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8",
+        "XN1FOLLOW_W n1yw n1m n1zw n1yw sky130_fd_pr__pfet_01v8_lvt W=1 L=8 m=1 mult=1",
+        "XN1FOLLOW_Q n1yq n1m n1zq n1yq sky130_fd_pr__pfet_01v8_lvt W=1 L=8 m=1 mult=1",
+        "XN1COPY_W n1w n1w n1yw n1yw sky130_fd_pr__pfet_01v8_lvt W=1 L=8 m=1 mult=1",
+        "XN1COPY_Q n1q n1q n1yq n1yq sky130_fd_pr__pfet_01v8_lvt W=1 L=8 m=1 mult=1",
+        "XN1CASCODE_W n1w vbc n1xw vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 m=2 mult=2",
+        "XN1HOLD n1g n1w sky130_fd_pr__cap_mim_m3_1 W=6 L=6 m=1 mult=1",
+        "XN1CENTREA n1m out sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5",
+        "XP1E11 p1a1 p1g ref p1w sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5",
+        "XP1E24 p1m p1g p1b3 p1w sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5",
+        "XP1REPLICA p1t p1g p1q p1q sky130_fd_pr__pfet_01v8_lvt W=0.42 L=3.5 m=16 mult=16",
+        "XP1SELF p1d p1g p1t p1q sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 m=6 mult=6",
+        "XP1CENTREB p1m inp sky130_fd_pr__cap_mim_m3_1 W=2 L=2",
+        ".ends pseudo_res",
+    ):
+        assert line in lines
 
 
-def test_columns_are_mirrored_with_sides_alternating():
-    order = [node for node, _, _ in pseudo.column_order(CELLS["pseudo_res"])]
-    assert order == ["n1", "p1", "p2", "n2"]
-    order = [node for node, _, _ in pseudo.column_order(PseudoRes(w=1, l=10, pairs=4))]
-    assert order == ["n1", "p1", "n2", "p2", "p3", "n3", "p4", "n4"]
+@pytest.mark.parametrize("params", [CELLS["pseudo_res"], VARIED], ids=["committed", "varied"])
+def test_netlist_holds_the_devices_of_params(params):
+    found = instances(spice.netlist(params, "demo"))
+    expected = []
+    for side, first, second in params.SIDES:
+        expected += expected_side(params, side, first, second)
+    kept = [value for name, value in found.items() if "OFF" not in name]
+    assert electrical(kept) == electrical(expected)
 
 
-def test_odd_pairs_refused_by_the_layout():
-    with pytest.raises(ValueError, match=r"^pairs:"):
-        pseudo.column_order(PseudoRes(w=1, l=10, pairs=3))
+@pytest.mark.parametrize("params", [CELLS["pseudo_res"], VARIED], ids=["committed", "varied"])
+def test_netlist_holds_the_nets_of_params(params):
+    text = spice.netlist(params, "demo")
+    nets = {net for nets, *_ in instances(text).values() for net in nets}
+    assert nets == params_nets(params)
+    assert tuple(spice.ports(text, "demo")) == PORTS
 
 
-def test_group_members_are_the_series_chains():
-    groups = pseudo.groups(CELLS["pseudo_res"], "pseudo_res")
-    members = groups["groups"][0]["members"]
-    assert members[0] == {"name": "inverting", "source": "out", "through": ["n1m", "n1", "n2m"], "drain": "inn"}
-    assert members[1] == {"name": "non_inverting", "source": "ref", "through": ["p1m", "p1", "p2m"], "drain": "inp"}
-    assert [ring["net"] for ring in groups["rings"]] == ["n1w", "n2w", "p1w", "p2w", "vss"]
+def test_varied_object_reaches_the_netlist():
+    lines = spice.netlist(VARIED, "demo").splitlines()
+    assert "XN1E13 n1m n1g n1a2 n1w sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4.2" in lines
+    assert "XP1E21 p1b1 p1g inp p1w sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4.2" in lines
+    assert "XN1REPLICA n1t n1g n1q n1q sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4.2 m=24 mult=24" in lines
+    assert "XN1SELF n1d n1g n1t n1q sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 m=4 mult=4" in lines
+    assert "XN1HOLD n1g n1w sky130_fd_pr__cap_mim_m3_1 W=8 L=8 m=2 mult=2" in lines
+    assert not any(line.startswith("XN1E14") for line in lines)
+    loads = [line.split()[:5] for line in lines if line.startswith("XP1LOAD")]
+    assert loads == [["XP1LOAD_A1", "p1l1", "vp", "vdd", "vdd"], ["XP1LOAD_A2", "p1l2", "vp", "p1l1", "vdd"],
+                     ["XP1LOAD_B1", "p1l3", "vp", "p1l2", "vdd"], ["XP1LOAD_B2", "p1l4", "vp", "p1l3", "vdd"],
+                     ["XP1LOAD_C", "p1g", "vp", "p1l4", "vdd"]]
+
+
+@pytest.mark.parametrize("params", [CELLS["pseudo_res"], VARIED], ids=["committed", "varied"])
+def test_load_rows_hold_at_most_load_row(params):
+    for side, _, _ in params.SIDES:
+        rows = [row for section in params.column_sections(side) for row in section.rows
+                if any(name.startswith("load_") for name in row.members)]
+        assert len(rows) == math.ceil(params.load / params.load_row)
+        names = [name for row in rows for name in row.members]
+        assert names == [f"load_{letter}" for letter in ascii_lowercase[:len(rows)]]
+        sizes = [count for row in rows for _, count in row.placements]
+        assert sum(sizes) == params.load
+        assert all(size <= params.load_row for size in sizes)
+
+
+@pytest.mark.parametrize("params", [CELLS["pseudo_res"], VARIED], ids=["committed", "varied"])
+def test_replica_keeps_to_its_own_well(params):
+    found = instances(spice.netlist(params, "demo"))
+    for side, _, _ in params.SIDES:
+        net = params.nets(side)
+        on_q = {name: nets for name, (nets, *_) in found.items() if nets[-1] == net["q"]}
+        assert net["q"] != net["w"]
+        assert on_q.pop(f"X{side.upper()}REPLICA") == (net["t"], net["g"], net["q"], net["q"])
+        assert on_q.pop(f"X{side.upper()}SELF") == (net["d"], net["g"], net["t"], net["q"])
+        # the rest of the replica's well is dummies shorted to it
+        assert on_q and all("OFF" in name and set(nets) == {net["q"]} for name, nets in on_q.items())
+
+
+@pytest.mark.parametrize("params", [CELLS["pseudo_res"], VARIED, CELLS["pr_bias"]],
+                         ids=["pseudo_res", "varied", "pr_bias"])
+def test_only_kit_devices_carry_m_and_with_equal_mult(params):
+    for line in spice.netlist(params, "demo").splitlines():
+        tokens = line.split()
+        counts = {key: value for key, _, value in (token.partition("=") for token in tokens) if key in ("m", "mult")}
+        if counts:
+            assert line.startswith("X") and any(token.startswith("sky130_fd_pr__") for token in tokens), line
+            assert set(counts) == {"m", "mult"} and counts["m"] == counts["mult"], line
+
+
+@pytest.mark.parametrize("params", [CELLS["pseudo_res"], VARIED, CELLS["pr_bias"]],
+                         ids=["pseudo_res", "varied", "pr_bias"])
+def test_off_fingers_have_their_gates_on_their_body(params):
+    off = {name: nets for name, (nets, *_) in instances(spice.netlist(params, "demo")).items() if "OFF" in name}
+    assert off
+    for name, (drain, gate, source, body) in off.items():
+        assert gate == body, name
+
+
+# PR_BIAS NETLIST
+
+def test_committed_pr_bias_lines():
+    lines = [line for line in spice.netlist(CELLS["pr_bias"], "pr_bias").splitlines()[1:]
+             if not line.startswith("XOFF")]
+    assert lines == [
+        ".subckt pr_bias ipr vp vbc vdd vss",
+        "XIPR ipr ipr vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=10 m=8 mult=8",
+        "XFEED vp ipr vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=10 m=3 mult=3",
+        "XVBC1 vbc7 vbc vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC2 vbc6 vbc vbc7 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC3 vbc5 vbc vbc6 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC4 vbc4 vbc vbc5 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC5 vbc3 vbc vbc4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC6 vbc2 vbc vbc3 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC7 vbc1 vbc vbc2 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XVBC8 vbc vbc vbc1 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4",
+        "XDIODE vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 m=1 mult=1",
+        "XSOURCE vbc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 m=2 mult=2",
+        ".ends pr_bias",
+    ]
+
+
+def test_pr_bias_follows_the_object():
+    params = PrBias(w=2, l=5, ratio=12, feed=5, stack=3, vbc_sources=3, punit_w=1, punit_l=4, gate_w=2, gate_l=2)
+    found = {name: value for name, value in instances(spice.netlist(params, "demo")).items() if "OFF" not in name}
+    assert found == {
+        "XIPR": (("ipr", "ipr", "vss", "vss"), NFET, 2.0, 5.0, 12),
+        "XFEED": (("vp", "ipr", "vss", "vss"), NFET, 2.0, 5.0, 5),
+        "XVBC1": (("vbc2", "vbc", "vss", "vss"), NFET, 2.0, 2.0, None),
+        "XVBC2": (("vbc1", "vbc", "vbc2", "vss"), NFET, 2.0, 2.0, None),
+        "XVBC3": (("vbc", "vbc", "vbc1", "vss"), NFET, 2.0, 2.0, None),
+        "XDIODE": (("vp", "vp", "vdd", "vdd"), PFET, 1.0, 4.0, 1),
+        "XSOURCE": (("vbc", "vp", "vdd", "vdd"), PFET, 1.0, 4.0, 3),
+    }

@@ -1,8 +1,11 @@
 import math
+import re
+import subprocess
 
 import pytest
 
-from eurymatch import corners, sizing
+from eurymatch import corners, sizing, spice
+from eurymatch.cells import CELLS
 
 
 def device(gm=10e-6, gds=10e-9, gmbs=2e-6, vdsat=0.06, vds=0.3, id=100e-9, vgs=0.4):
@@ -181,3 +184,90 @@ def test_wrong_pdk_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(RuntimeError, match="missing"):
         corners.models(corners.BY_NAME["tt"])
+
+
+# PSEUDO-RESISTOR OUTPUT
+
+def pseudo_text(skip=None, replace=None):
+    """0.96 pA in the probe element and 1 pA in each unit of the replica."""
+    params = CELLS["pseudo_res"]
+    element, replica = sizing.current_names(params)
+    values = {"gate_d": 0.12, "gate_g": 0.41, element: 0.96e-12, replica: params.replica * 1e-12,
+              "conductance": 5e-12}
+    lines = [f"{name} = {'abc' if name == replace else f'{value:e}'}" for name, value in values.items()
+             if name != skip]
+    return "\n".join(lines) + "\n"
+
+
+def test_replica_ratio_against_a_hand_value():
+    # 32 units at 32 pA in all, against 0.96 pA in one element unit
+    assert sizing.replica_ratio(0.96e-12, 32e-12, 32) == pytest.approx(0.96)
+
+
+@pytest.mark.parametrize("element, replica", [(1e-12, 0.0), (1e-12, -32e-12), (0.0, 32e-12)])
+def test_replica_ratio_without_a_ratio_fails(element, replica):
+    with pytest.raises(sizing.SizingError, match="no ratio"):
+        sizing.replica_ratio(element, replica, 32)
+
+
+def test_complete_pseudo_output_reads():
+    found = sizing.read_pseudo(pseudo_text(), CELLS["pseudo_res"])
+    assert found["replica_ratio"] == pytest.approx(0.96)
+    assert (found["gate_d"], found["gate_g"], found["conductance"]) == pytest.approx((0.12, 0.41, 5e-12))
+
+
+def test_replica_vector_is_named_from_the_netlist():
+    params = CELLS["pseudo_res"]
+    line = next(line for line in spice.netlist(params, "pseudo_res").splitlines() if line.startswith("XN1REPLICA"))
+    assert sizing.current_names(params)[1] == f"@m.xdut.{line.split()[0].lower()}.m{line.split()[5]}[id]"
+
+
+@pytest.mark.parametrize("vector", [0, 1])
+def test_missing_current_fails(vector):
+    name = sizing.current_names(CELLS["pseudo_res"])[vector]
+    with pytest.raises(sizing.SizingError, match="no value"):
+        sizing.read_pseudo(pseudo_text(skip=name), CELLS["pseudo_res"])
+
+
+@pytest.mark.parametrize("vector", [0, 1])
+def test_garbled_current_fails(vector):
+    name = sizing.current_names(CELLS["pseudo_res"])[vector]
+    with pytest.raises(sizing.SizingError, match="garbled"):
+        sizing.read_pseudo(pseudo_text(replace=name), CELLS["pseudo_res"])
+
+
+def test_missing_conductance_fails():
+    with pytest.raises(sizing.SizingError, match="no value"):
+        sizing.read_pseudo(pseudo_text(skip="conductance"), CELLS["pseudo_res"])
+
+
+def test_pseudo_deck_sets_only_nets_of_the_cell():
+    params = CELLS["pseudo_res"]
+    deck = sizing.pseudo_deck(corners.BY_NAME["tt"], operating_point())
+    nets = {net for line in spice.netlist(params, "pseudo_res").splitlines() if line.startswith("X")
+            for net in line.split()[1:5]}
+    named = re.findall(r"v\(xdut\.(\w+)\)=", deck)
+    assert named and set(named) <= nets
+    for side, _, _ in params.SIDES:
+        assert {f"{side}{role}" for role in ("m", "w", "q", "yw", "yq", "g", "d")} <= set(named)
+
+
+def test_pseudo_deck_probes_one_unit_element():
+    params = CELLS["pseudo_res"]
+    deck = sizing.pseudo_deck(corners.BY_NAME["tt"], operating_point()).splitlines()
+    unit = f"{params.model} W={params.w:g} L={params.l:g}"
+    assert f"xprobe probe_drain probe_gate probe_source probe_bulk {unit}" in deck
+    for terminal, net in (("source", "n1m"), ("gate", "n1g"), ("bulk", "n1w")):
+        assert f"eprobe_{terminal} probe_{terminal} 0 xdut.{net} 0 1" in deck
+    assert "vprobe probe_source probe_drain 0.2" in deck
+    assert "print " + " ".join(sizing.current_names(params)) in deck
+
+
+def test_nodeset_on_a_missing_net_fails(monkeypatch, tmp_path):
+    # a netlist older than the deck only draws this warning from ngspice
+    log = "Warning : Nodeset on non-existent node - xdut.n1q, ignored\nconductance = 5e-12\n"
+    monkeypatch.setattr(sizing.shutil, "which", lambda name: "/bin/ngspice")
+    monkeypatch.setattr(sizing.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, log, ""))
+    with pytest.raises(sizing.SizingError, match="nodeset"):
+        sizing.run_deck("deck\n", tmp_path / "run")

@@ -85,3 +85,9 @@ that net's extracted capacitance. The input-capacitance check must catch it.""",
     wiring.add(down, stub_y, content.left)
     wiring.draw(content)
 ''')])
+PS = "eurymatch/magic/pseudo.py"
+make("tests/faults/pseudo_band_unmirrored.patch", """Deliberate test bug: the non-inverting pair's lower element is drawn with its gates up like the
+upper one, instead of as its mirror image, so that pseudo-resistor's centroid leaves the centre of the
+inverting pair's section. The geometry check must catch it.""",
+     [(PS, """    for section, flip in ((lower, True), (inner, False), (upper, False)):""",
+          """    for section, flip in ((lower, False), (inner, False), (upper, False)):""")])
