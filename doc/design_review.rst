@@ -238,13 +238,13 @@ A reader with no part in the change was given the plan, the specification and th
    * - PRR-1
      - high
      - The study's devices carry no junction capacitance and its MiM units no bottom plate. About 3 fF from m to ground (the centring capacitors' bottom plates) and 10 fF on g (C's drains and wiring) take the drift at ss, 1.1 V, 0 C from -19.1 mV to -26.0 mV (R/C low) and -23.8 mV (R/C high), and at tt to -19.2 mV.
-     - Open. On the extracted netlists of the laid-out cells, with each transistor's own junctions and the wells counted once, the drift is -16.9 mV to -33.5 mV at the seven points of the study, past 20 mV at five of them and worst at ss, 1.1 V, 0 C, with THD at most 0.048 %. Variants at tt, run while the wells were still counted twice, point at the capacitance on the buffer's w and y nodes and at the wells, which are larger than the study assumed (2886 um2 and 662 um2 a pair against 572 um2 and 20 um2). The capacitance on m does not matter, so the proposed shield would not fix it. A buffer that can drive its load and smaller wells are left.
-     - ``python3 junctions.py --write --wells-once``, then ``python3 followed.py followed_thd.cir`` with the circuit in build/extracted/split (study/pseudo_res/extracted.rst). Held in signoff/pending under eurymatch:cell:pseudo_res.
+     - The first layout drifted by -16.9 mV to -33.5 mV on its extracted netlists (study/pseudo_res/extracted.rst), from the load on the buffer's w and y nodes and the large wells. The compact cell (Review of the compact pseudo-resistor, below) follows each well with a buffer whose copy current is mirrored from the follower, keeps the elements alone in a well of 403 um2, and sets m's centring on the extracted cell. It drifts by -10.7 mV to +3.7 mV at the seven points.
+     - ``compact.py thd --circuit extracted`` (study/pseudo_res/compact.rst).
    * - PRR-2
      - high
      - At ss, 1.1 V, 0 C the drift passes 20 mV at 438 mVpp (-23.2 mV) and at vref = 0.50 V (-24.2 mV). The buffer's y sits about 0.42 V above m, and its source Y keeps 84 mV at the positive peak. The present circuit shows the same limit as 22 % of odd symmetry at that crossing.
-     - Open. The follower's Vsg must fall so that Y keeps about 4 kT/q at the peak, and vref must stay at or below 0.45 V. A lower Vsg conflicts with A2, a diode whose Vds is its Vsg, at ff, 85 C.
-     - ``followed.py followed_rows.cir`` (odd symmetry at ss, 1.1 V, 0 C). The swing case is not covered yet.
+     - The compact cell has one pair per side, so m swings by half the output and peaks 0.1 V above vref, and the copy's current is mirrored from the follower's, so the diode's Vds no longer sets the copy. Its drift at ss, 1.1 V, 0 C is -10.7 mV (low resistors) and -3.4 mV (high). The 438 mVpp and vref 0.50 V cases were not run on it.
+     - ``compact.py thd --circuit extracted`` at 400 mVpp and vref 0.45 V only.
    * - PRR-3
      - medium
      - A start-up timer that pulls every gate to vss sinks Y's current through Q and C, so xp falls to 0.22 V while m stays at 0.45 V, and the element sources are forward-biased by 0.23 V during the hold.
@@ -253,13 +253,13 @@ A reader with no part in the change was given the plan, the specification and th
    * - PRR-4
      - low
      - About 4,700 um2 a pair, most of it the buffer sink X (40 units of W 1 um, L 20 um) and the 1 pF hold capacitor. Four pairs and the rest of the design estimate to about 0.066 mm2, over the plan's 0.06 mm2 and under the 0.1 mm2 stretch row.
-     - Open, and worse in the layout. pseudo_res is 127,860 um2 and pr_bias 12,363 um2 (``signoff run``, figures pseudo_res.area_um2 and pr_bias.area_um2), because each W 1 um row needs its source and drain lanes beside the diffusion, and every section its own tap ring. With cap_array (77,619 um2) the preamplifier cannot meet the 0.1 mm2 stretch row. A bias line at ten times the unit current would make X four units, and wider units would take their tracks over the diffusion.
-     - ``signoff run`` area figures.
+     - The first layout was 127,860 um2 (pr_bias 12,363 um2). The compact cell sizes each current source for its current instead of from one unit, has one pair per side, and runs its risers over the rows: pseudo_res is 101.94 um by 97.38 um (9,926 um2) and pr_bias 58.11 um by 44.93 um (2,611 um2), inside 10,000 um2 and 3,500 um2.
+     - ``make area``.
    * - PRR-5
      - medium
      - Found on the extracted netlist of the laid-out cell. The odd symmetry is 4.52 %, 10.10 % and 5.17 % at tt, ss_1v1_85c and ff_1v3_0c against the 5 % row. The schematic with the layout's dummies gives 0.29 %, 2.04 % and 4.40 %, and 0.77 % at ff_1v3_0c without the end dummies of the element rows, which leak from the ends into the well. At ss, 85 C the drain and source junctions add the rest. The extraction puts a node's remaining diffusion, taps included, on one device of the node whatever its well, and with every transistor given its own junctions back the figures are 4.81 %, 1.29 % and 5.64 %.
-     - Open. Three changes were tried and not kept (study/pseudo_res/README.rst, Junctions and dummies in the layout). The output drift that this rectification causes is what the preamplifier must keep under 20 mV, see PRR-1.
-     - ``signoff run``, row pseudo_res_symmetry, ``signoff sim ... --schematic`` and ``python3 study/pseudo_res/junctions.py``. Held in signoff/pending.
+     - The compact cell holds the replica's drain with a cascode at the replica's gate, so the replica does not follow the level of m through its drain, and no node's diffusion lands on a device of a signal well. On its extracted netlist the odd symmetry is 1.81 %, 3.90 % and 2.58 % at the three corners.
+     - Row pseudo_res_symmetry in ``signoff run``; ``compact.py rows --circuit extracted`` and ``compact.py junctions``.
 
 The reader found these closing: the gain (39.16 dB with about 0.2 dB of margin), the drift against element, follower and load mismatch (0.1 mV to 0.7 mV), the latch of the Q and C loop (4.6 sigma of margin), the loop's step response (monotonic, about 1.7 ms), recovery from an overload, the timer's release, the bias current against the 0.2 uA row, PSRR through the bias lines, and vref against the 0.49 V input ceiling of MR-1. Its noise figure by the hand formula (0.5 uVrms) did not agree with the study's 0.13 uVrms for that circuit. The present circuit gives 0.87 uVrms, within a factor of 2 of the hand figure.
 
@@ -320,3 +320,73 @@ The tail mirror stays over its 6,000 um2 budget after the 2-D redraw. These atte
 - One row of 0.35 um resistor segments (4.26 um long, the same 31 kOhm) below the 2-D transistors. 7,121 um2, but the tail sigma read 2.06 % against the 2 % row, so it was not kept.
 - The same with the 0.69 um segments of the one-row cell. 7,594 um2 and 1.15 % sigma, the present cell.
 - Output and reference from equal units, 8 in parallel and 8 in series, 16 segments of 0.35 um by 34 um beside the array. Estimated from the row code's pitches at about 6,400 um2 and not built. The 2-D transistors with their n-well ring and substrate ring already take about 5,400 um2.
+
+Review of the compact pseudo-resistor
+-------------------------------------
+
+The pseudo-resistor was redrawn to its area budget (study/pseudo_res/compact.rst): one back-to-back pair per side with elements of four units in series, the replica in a well of its own behind a cascode at its gate, two identical followers whose copy current is mirrored from the follower, a load stack of eight and centring units trimmed on the extracted cell. The rows AR-1, AR-2, AR-4 and AR-5 of the plan's review of the area budgets belong to this cell. A reader with no part in the change was given the plan, the locked specification and a description of the change with its schematic netlists, at a state that had the second centring unit on vss, the 5-device load stack and the 4 um sink. It ran its own decks on the schematic with an ideal OTA, which are not committed; its rows are RV-1 to RV-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - AR-1
+     - high
+     - ngspice's default gmin passes more current across a reverse-biased junction than an element carries at a 1 Hz corner.
+     - Every bench and study deck that holds a pseudo-resistor sets gmin at 1e-16. With the extracted cells at tt, out at rest moves by 0.1 uV between gmin 1e-15 and 1e-16.
+     - tests/test_gmin.py, which fails above 1 mV.
+   * - AR-2
+     - medium
+     - A replica in a well tied to its own source mistracks the elements by 2.2 to 35 times over the corners.
+     - The replica has its own well, driven by a follower identical to the elements' and at the same current. The element-to-replica current ratio is 0.96 to 1.26 at the seven points.
+     - ``python -m eurymatch.sizing`` (doc/sizing_tables.rst), tests/test_sizing.py.
+   * - AR-4
+     - medium
+     - pr_bias at 2,500 um2 could not hold a replica of a few hundred units.
+     - The replicas sit in pseudo_res. pr_bias is 2,611 um2 against 3,500 um2, with 889 um2 left for the start-up timer.
+     - ``make area``.
+   * - AR-5
+     - low
+     - The same unit counts give different gains on the schematic and the extracted cell, so a 0.2 dB target cannot hold on both.
+     - Unmet on the extracted cell: 39.64 dB at tt with the ideal OTA, and 39.63 dB with the OTA's loop gain at 1 kHz (a0 of 101 dB from the sizing code and a feedback factor of 1/101 cost 0.008 dB). The two centring units are the kit's smallest MiM class (2 um, 9.25 fF) and are needed at both ends (RV-5 attempts below). The cap_array's ratio row holds Cin/Cf at 100, so the units were not changed. Listed as eurymatch:miss:pseudo_res_gain.
+     - ``compact.py op --circuit extracted``.
+   * - RV-1
+     - high
+     - With a 5-device load the replica's current was the sink's less 83 % (tt) to 92 % (ff_1v3_0c) of it. Over 100 mismatch samples one side's replica was below 1 pA in 9 at tt and 23 at ff_1v3_0c, and that pseudo-resistor was open.
+     - The load stack is eight devices and the sink 3 um wide, so the load is about half the sink. Over 40 samples of the sign-off bench on the extracted cell the conductance is 2.0 pS to 25.7 pS at tt and 1.4 pS to 22.1 pS at ff_1v3_0c, never off, but its sigma is 45 % and 59 % of the mean, and one sample at ff_1v3_0c (seed 5) reads a conduction of nanoamperes that was not examined. Listed as eurymatch:miss:pseudo_res_mismatch.
+     - ``signoff sim signoff/preamp.toml pseudo_res --corner tt,ff_1v3_0c --samples 40``.
+   * - RV-2
+     - high
+     - The schematic, with the centring unit to out trimmed to 2.5 um for the extracted cell, drifts by +26 mV to +32 mV, about 7 mV per fF of imbalance on m.
+     - The trim is set on the extracted cell, which carries m's capacitance to AC ground that the schematic lacks. The extracted cell drifts by -10.7 mV to +3.7 mV at the seven points. The schematic's drift is not a figure the design is set by, and the sensitivity is stated in study/pseudo_res/compact.rst.
+     - ``compact.py thd --circuit extracted``.
+   * - RV-3
+     - high
+     - There is no start-up timer, and pseudo_res has no port on its gates for one. At 0.5 s after a 100 us ramp inp has reached 10 mV to 24 mV of its 0.4 V.
+     - Open with the timer's issue. Its pending row now names the missing port and the area left in pr_bias.
+     - Pending row eurymatch:cell:pr_bias_timer.
+   * - RV-4
+     - medium
+     - At ss, 1.1 V, 0 C the level shift's common-gate device kept 61 mV to 74 mV at vref 0.4 V.
+     - vbc's stack grew from six devices to eight. The sizing code's gate window (both devices of the level shift above 4 kT/q) is open by 8.9 mV to 14.1 mV at the seven points with the bias cell's own vref (0.41 V to 0.49 V). A vref of 0.30 V, which the reader also ran, is below the bias cell's vref row and was not run again.
+     - ``python -m eurymatch.sizing`` (window table).
+   * - RV-5
+     - low
+     - The description gave the centring unit as 2.15 um and the netlist had 2.5 um, and the reader's f_lower was 4.1 Hz to 17.8 Hz against the description's 3.2 Hz to 12.9 Hz.
+     - The description was written before the trim; the reader's ipr followed the resistor's temperature coefficient, which the study's ideal PTAT ipr does not. The study note gives the cell as built and names its ipr.
+     - study/pseudo_res/compact.rst.
+
+The reader found sound: f_lower at the nominal points, the followers' tracking (0.996 of m at 1 kHz), the replica's drain 7 to 8.5 kT/q below its source, the supply current of both cells (9.4 nA to 13.5 nA), PSRR through these cells, the headroom at ff, 1.1 V, 85 C and the area arithmetic. It did not run the extracted cell, noise, a real OTA or mismatch beyond tt and ff_1v3_0c.
+
+Three attempts were recorded for the THD aimed for (0.1 % at the seven points) and the gain (40.0 dB within 0.2 dB), each on the extracted cell with ``compact.py``:
+
+- Centring units of 2.15 um to out and 2 um to inn, a 5-device load and a 4 um sink: drift -31.0 mV to -16.7 mV, THD 0.049 % to 0.144 %, gain 39.69 dB, f_lower 3.1 Hz to 16.0 Hz.
+- The second centring unit on vss instead of inn, which takes it out of parallel with Cf: gain 39.90 dB with the unit to out at 2.15 um; with it at 2.5 um, drift -11.0 mV to -1.0 mV and THD 0.079 % to 0.278 % at four points (0.133 % at tt, 0.278 % at ff, 1.1 V, 85 C with low resistors), because inn then takes the second element's current alone instead of the mean of both.
+- Both units at the ends, the one to out at 2.5 um, and the load and sink of RV-1: drift -10.7 mV to +3.7 mV, THD 0.086 % to 0.196 %, gain 39.64 dB. This is the cell as built.
+
+THD follows f_lower, which RV-1 raised. A lower f_lower at ff, 1.1 V, 85 C needs more replica or element units, which do not fit in 10,000 um2 with this layout.

@@ -92,7 +92,7 @@ As the second simulation, ``--tc-check`` runs the same operating point with the 
 f_lower
 ~~~~~~~
 
-pseudo_res and pr_bias are fed with the OTA's ipr and vref in a deck of their own, with gmin at 1e-16. The conductance of one pseudo-resistor at rest, from a sweep of 1 mV either side, sets f_lower = G / (2 pi Cf) with Cf = 200 fF. It is 9.1 Hz to 18.3 Hz over the corners and crossings, inside 1 Hz to 50 Hz. At tt the conductance is 14.8 pS, where the pseudo_res bench with its ideal PTAT ipr of 1.65 nA reads 14.57 pS on the extracted cell.
+pseudo_res and pr_bias are fed with the OTA's ipr and vref in a deck of their own, with gmin at 1e-16. The conductance of one pseudo-resistor at rest, from a sweep of 1 mV either side, sets f_lower = G / (2 pi Cf) with Cf = 200 fF. It is 6.7 Hz to 17.3 Hz over the corners and crossings, inside 1 Hz to 50 Hz. The same deck copies the operating point of the inverting pair onto a probe unit element, driven from the pair's m, gate and well by ideal controlled sources with its drain 0.2 V below its source, and divides its current by the replica's current per unit. That element-to-replica ratio is 0.96 to 1.26 over the seven points (design review AR-2).
 
 Single stage against two
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -137,4 +137,3 @@ Not run
 - The layout of bias and ota (plan step 5), so every figure here is on the schematic.
 - Mismatch at ss and ff, and process Monte Carlo.
 - The noise of the bias lines into the OTA's input, and PSRR.
-- The element-to-replica current ratio of the pseudo-resistors (design review AR-2), which the pseudo-resistor issue adds.

@@ -34,14 +34,14 @@ Sign-off judges the build with the configuration signoff/preamp.toml, and signof
 | mirror_degen_tail | PMOS tail mirror of the input pair with its degeneration, body and resistors on vdd | g tail vdd vss |
 | mirror_degen_small | the sink mirror at ratio 8, four output rows | g d3a d3b d4a d4b vss |
 | mirror_degen_tail_small | the tail mirror at ratio 32, four output rows | g tail vdd vss |
-| pseudo_res | both feedback pseudo-resistors, each two back-to-back pfet_01v8_lvt pairs (W 1 um, L 10 um) with a buffered well, a replica level shift of 20 element units, a 1 pF hold capacitor and centring MiM capacitors (study/pseudo_res). One column per pair, in the order n1 p1 p2 n2, the right half the mirror image of the left | out inn ref inp vn vp vbc vdd vss |
+| pseudo_res | both feedback pseudo-resistors, each one back-to-back pair of pfet_01v8_lvt elements of four units (W 0.42 um, L 3.5 um) in series, a replica of 16 units in a well of its own, two identical followers of the common source for the elements' well and the replica's, a level shift, a hold MiM and two centring MiM units (study/pseudo_res/compact.rst) | out inn ref inp vn vp vbc vdd vss |
 | mirror_cascode | high-swing PMOS cascode load of the folded branches: sources M7 and M8 (4 fingers of W 2 um, L 4 um each, ABBA), cascodes M9 and M10 (4 fingers of W 2 um, L 1 um each, ABBA) and the bias diode M13 (W 0.42 um, L 12 um), 150 nA per branch with 25 nA into M13 | in out vcp vdd vss |
 | mirror_cascode_half | the same load with half the fingers (2 of each device), one finger per place | in out vcp vdd vss |
 | cascode_stack | NMOS cascodes M5a, M5b, M6a and M6b, 4 fingers of W 4 um, L 1 um each, in one row 5a 5b 6a 6b 6b 6a 5b 5a on the shared gate vcn, 75 nA each | s5a s5b s6a s6b d5a d5b d6a d6b vcn vss |
 | cascode_stack_half | the same stack with half the fingers | s5a s5b s6a s6b d5a d5b d6a d6b vcn vss |
 | cap_array | both input networks in one array of cap_mim_m3_1 units of 10 um by 10 um (about 200 fF): Cin_n (100 units, in_n to inn), Cin_p (100 units, in_p to inp), Cf_n (out to inn) and Cf_p (fb_p to inp) on a 12 by 17 grid, each group point-symmetric about the centre with both Cf units at the centre, two spare units there, one ring of dummy units on vss, substrate ring. The preamplifier ties in_p and fb_p to vss | in_n in_p out fb_p inn inp vss |
 | cap_array_small | Cc of four units of 8.66 um by 8.66 um (about 0.6 pF) on a 2 by 2 grid, with its dummy ring and substrate ring | ccb cca vss |
-| pr_bias | turns ipr (30 NMOS units of W 1 um, L 20 um, 1.65 nA at 27 C) into the lines vp and vbc of pseudo_res. Without its start-up timer | ipr vp vbc vdd vss |
+| pr_bias | turns ipr (eight NMOS fingers W 4 um, L 10 um, 1.65 nA at 27 C) into the lines vn, vp and vbc of pseudo_res. Without its start-up timer | ipr vp vbc vdd vss |
 | bias | weak-inversion constant-gm reference set by res_xhigh_po, with a start-up chain, and every line of the OTA: the sinks' reference into mirror_degen's g, the tail's out of mirror_degen_tail's g, vcn, the current out of mirror_cascode's vcp, the second stage's load gate vload, vref and ipr. Schematic only | gsink gtail vcn vcp vload vref ipr vdd vss |
 | ota | the two-stage split folded cascode OTA: pair_split, mirror_degen, mirror_degen_tail, cascode_stack, mirror_cascode, bias, a class-A second stage and Cc (cap_array_small) behind a nulling resistor. Schematic only | inp inn out vref ipr vdd vss |
 
@@ -66,9 +66,9 @@ Both mirrors are 2-D common-centroid arrays (doc/primitives.rst, Layout of the m
 
 The two-unit references read low against an exact ratio, by 0.8 % in the sinks and 4.2 % in the tail (doc/primitives.rst), so the bias cell sets its reference currents for the currents it needs. The two references together draw 0.055 uA of the plan's 0.2 uA bias row.
 
-The pseudo-resistors are drawn one column per pair. A column stacks, from the bottom, four rows of the buffer sink (10 units each), the cascodes, the common-gate devices and the level-shift sink, then in an n-well on vdd the PMOS sources and the five-unit load stack, then the buffer's follower and diode in their own well on y, and the two elements with their 20-unit replica in the elements' well. Each of these sections has its own tap ring, and every dummy is shorted to the stripe beside it, so no dummy joins two nets. The hold and centring MiM units sit above the rows, with the bottom plate (the one with the larger parasitic to the substrate) on the well or on an end of the pair, and the top plate on the gate or on the common source m. The columns run n1 p1 p2 n2, and p2 and n2 are the mirror images of p1 and n1, so the two pseudo-resistors share a centroid on the centre line. The lines vn, vp, vbc, vdd and vss and the middle nodes n1 and p1 run along the bottom on metal4. pr_bias is one column of the same kind, with the PMOS diode's units between the halves of the input diode in every mirror row.
+pseudo_res is two columns, one per side, with a band between them. The right column is the mirror image of the left. A column stacks, from the bottom, the NMOS section (the followers' cascodes, the level-shift sink and common-gate device, and the followers' drain diodes with the sinks mirrored from them), the PMOS section on vdd (the followers' sources and the load stack in rows of three), the two follower wells and a replica section with the replica's cascode between its rows. The band holds one replica section of each side and the elements of both sides about one centre: the inverting pair's two elements in one section, and the other side's above and below it as mirror images, so both pseudo-resistors have their centroid at the middle. The MiM units sit over the element sections whose wells they load. Risers run on metal3 over the rows, each side's band nets on the band's flank, joined to the columns by metal4 straps, and vn, vp, vbc, vdd and vss run along the bottom on metal4. A net on one metal2 track only gets no riser and is labelled on its track. No PMOS in a signal well has a terminal on vss, so Magic lumps no p-tap area on a device of such a well; the largest junction of any transistor of the extracted cell is 2.73 um2, on a dummy of the replica's well with every terminal on that well. pr_bias is one column of sections, as the other small cells are.
 
-The conductance row is met on the extracted netlist at the three corners. The odd-symmetry row is not. At 400 mVpp the output drifts by 17 mV to 34 mV on the extracted netlists, once each transistor has its own junctions back and each well's capacitance is counted once, where the schematic drifts by 6 mV to 20 mV (study/pseudo_res/extracted.rst, signoff/pending, design review PRR-1 and PRR-5). The circuit and its study, with the cases it still fails, are in study/pseudo_res.
+On the extracted cells, with an ideal OTA and the kit's n-well diode on every floating well, the output drifts by -10.7 mV to +3.7 mV at 400 mVpp over the seven points of the study, f_lower is 5.6 Hz to 18.8 Hz, and the conductance and odd-symmetry rows are met at the three corners. THD is 0.086 % to 0.196 % and the gain 39.64 dB at tt, both short of what the design aimed for (signoff/pending). The figures, the study and the earlier circuits are in study/pseudo_res.
 
 In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.49 pF between in_n and vss and 0.53 pF between in_n and in_p, whose tracks run under each other's plates). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each unit takes its bottom plate down through a via2 beside its capm to a metal2 track under its own row, where the plate shields the track from the top plates. The top plates stay on metal4. A unit on inn drops to a track in the gap below its row and a unit on inp rises to one in the gap above, so each gap holds one track of each net and no stub crosses a track. Both sets of tracks start at the array's left edge, so the two nets have the same wiring, and a dummy ties its top plate to its own bottom plate. cap_array_small is drawn the same way with its one top net.
 
