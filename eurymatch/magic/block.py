@@ -44,6 +44,22 @@ def row_heights(row):
     return gate, row.w, lanes
 
 
+def close_section(script, wiring, section, content, off_gates):
+    """The ring round a section's rows, its well, and a track along the bottom band to the net's riser.
+    Returns the section's box."""
+    inner = content.grow(MARGIN)
+    outer = draw_ring(script, section.tap, inner)
+    off_gate_straps(script, off_gates, inner)
+    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
+    via1(script, band_x, band_y)
+    wiring.add(section.net, band_y, band_x - PAD_HALF_X)
+    if section.tap == "n":
+        well = outer.grow(WELL_OVER_TAP)
+        script.paint("nwell", well.left, well.bottom, well.right, well.top)
+        return well
+    return outer
+
+
 def draw_section(script, wiring, section, bottom, flip=False):
     """One section with its lowest edge, well included, at y = bottom. Returns its outer box.
 
@@ -76,18 +92,7 @@ def draw_section(script, wiring, section, bottom, flip=False):
         content = box.union(content)
         off_gates += gates
 
-    # ring, its well, and a track along the bottom band to the net's riser
-    inner = content.grow(MARGIN)
-    outer = draw_ring(script, section.tap, inner)
-    off_gate_straps(script, off_gates, inner)
-    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
-    via1(script, band_x, band_y)
-    wiring.add(section.net, band_y, band_x - PAD_HALF_X)
-    if section.tap == "n":
-        well = outer.grow(WELL_OVER_TAP)
-        script.paint("nwell", well.left, well.bottom, well.right, well.top)
-        return well
-    return outer
+    return close_section(script, wiring, section, content, off_gates)
 
 
 def channel(tracks):

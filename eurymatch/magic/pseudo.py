@@ -1,10 +1,11 @@
 from .. import kit
 from ..params import PrBias, PseudoRes
 from ..rows import Section
-from .block import CAP_GAP, PLATE_OVER, ROW_GAP, SECTION_GAP, Cap, column_layout, draw_section, draw_unit, row_heights, via3
+from .block import (CAP_GAP, PLATE_OVER, ROW_GAP, SECTION_GAP, Cap, close_section, column_layout, draw_section,
+                    draw_unit, row_heights, via3)
 from .draw import (MARGIN, PAD_HALF_X, RING_WIDTH, RISER, RISER_PITCH, TRACK, WELL_OVER_TAP, Box, Script, draw_ring,
                    finish, label_area, via1, via2)
-from .row import DIFF_SHIFT, MosRow, Wiring, off_gate_straps
+from .row import DIFF_SHIFT, MosRow, Wiring
 
 COLUMN_GAP = 1.5         # a column's well to the band's well, past the 1.27 um n-well spacing
 GAP = 1.3                # section to section, well edge to well edge
@@ -101,17 +102,7 @@ def draw_rows(script, wiring, section, bottom):
         off_gates += gates
         y = box.top + ROW_GAP
 
-    inner = content.grow(MARGIN)
-    outer = draw_ring(script, section.tap, inner)
-    off_gate_straps(script, off_gates, inner)
-    band_x, band_y = inner.left - RING_WIDTH / 2, kit.snap(inner.bottom - RING_WIDTH / 2)
-    via1(script, band_x, band_y)
-    wiring.add(section.net, band_y, band_x - PAD_HALF_X)
-    if section.tap == "n":
-        well = outer.grow(WELL_OVER_TAP)
-        script.paint("nwell", well.left, well.bottom, well.right, well.top)
-        return well
-    return outer
+    return close_section(script, wiring, section, content, off_gates)
 
 
 def stack(script, wiring, sections, bottom):
