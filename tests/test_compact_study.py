@@ -153,6 +153,43 @@ def test_gmin_is_set_in_the_copied_deck(tmp_path):
     assert ".option gmin=1e-15 reltol=1e-4" in deck and "gmin=1e-16" not in deck
 
 
+def test_swing_reaches_the_thd_deck(tmp_path):
+    compact.prepare("thd", "tt", "", "", tmp_path, swing=0.438)
+    corner = (tmp_path / "corner.inc").read_text()
+    assert "swing_pp=0.438" in corner
+    assert "let amplitude = swing_pp / 2 / gain_1k" in (tmp_path / "compact_thd.cir").read_text()
+
+
+@pytest.mark.parametrize("swing", ["0", "1", "-0.4", "x"])
+def test_swing_outside_the_rails_or_garbled_is_refused(tmp_path, capsys, swing):
+    (tmp_path / "pseudo_res.spice").write_text(case("extracted_cells.spice"))
+    (tmp_path / "pr_bias.spice").write_text("")
+    arguments = ["thd", "--cells", str(tmp_path), "--wells", str(CASES / "wells_estimate.txt"),
+                 "--run", str(tmp_path), "--swing", swing]
+    if swing == "x":
+        with pytest.raises(SystemExit):
+            compact.main(arguments)
+    else:
+        assert compact.main(arguments) == 1
+        assert "is not between 0 and 1 V" in capsys.readouterr().err
+
+
+def test_swing_just_inside_the_bounds_is_taken(tmp_path, monkeypatch):
+    taken = []
+
+    def run_point(deck, point, *args, **options):
+        taken.append(options["swing"])
+        return {name: 1.0 for name in compact.DECKS[deck][1]}, ""
+
+    monkeypatch.setattr(compact, "run_point", run_point)
+    (tmp_path / "pseudo_res.spice").write_text(case("extracted_cells.spice"))
+    (tmp_path / "pr_bias.spice").write_text("")
+    for swing in ("0.001", "0.999"):
+        assert compact.main(["thd", "--cells", str(tmp_path), "--wells", str(CASES / "wells_estimate.txt"),
+                             "--run", str(tmp_path), "--points", "tt", "--swing", swing]) == 0
+    assert taken == [0.001, 0.999]
+
+
 def test_deck_without_its_gmin_line_is_refused(tmp_path, monkeypatch):
     monkeypatch.setitem(compact.DECKS, "op", ("compact.inc", (), 1))
     with pytest.raises(StudyError, match="does not set"):

@@ -19,6 +19,7 @@ CIRCUITS = {"schematic": ROOT / "build/netlist", "extracted": ROOT / "build/extr
 CELLS = {"pseudo_res": "out inn ref inp vn vp vbc vdd vss", "pr_bias": "ipr vp vbc vdd vss"}
 IPR_27C = 1.65e-9
 VREF = 0.45
+SWING = 0.4             # output swing of the thd deck (Vpp)
 
 # name: (lib line, temperature, supply)
 POINTS = {
@@ -174,15 +175,15 @@ def load_cells(circuit, folder=None):
 
 # RUNS
 
-def corner_include(point, vref, stop, early):
+def corner_include(point, vref, stop, early, swing=SWING):
     lib, temperature, supply = POINTS[point]
     ipr = IPR_27C * (temperature + 273.15) / 300.15
     return (f"{lib}\n.temp {temperature}\n"
             f".param supply={supply} vref={vref} ipr={ipr:.6g}\n"
-            f".csparam run_end={stop} early_start={early}\n")
+            f".csparam run_end={stop} early_start={early} swing_pp={swing}\n")
 
 
-def prepare(deck, point, cells, diodes, folder, vref=VREF, gmin=None, stop=1.2, early=0.2):
+def prepare(deck, point, cells, diodes, folder, vref=VREF, gmin=None, stop=1.2, early=0.2, swing=SWING):
     deck_file = DECKS[deck][0]
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(HERE / ".spiceinit", folder / ".spiceinit")
@@ -195,7 +196,7 @@ def prepare(deck, point, cells, diodes, folder, vref=VREF, gmin=None, stop=1.2, 
     (folder / deck_file).write_text(text)
     (folder / "cells.spice").write_text(cells)
     (folder / "wells.inc").write_text(diodes)
-    (folder / "corner.inc").write_text(corner_include(point, vref, stop, early))
+    (folder / "corner.inc").write_text(corner_include(point, vref, stop, early, swing))
 
 
 def operating_point(output):
@@ -341,6 +342,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=1.2, help="end of the thd transient (s)")
     parser.add_argument("--early", type=float, default=0.2, help="start of the 1 ms window for settle_mv (s)")
     parser.add_argument("--vref", type=float, default=VREF)
+    parser.add_argument("--swing", type=float, default=SWING, help="output swing of the thd deck (Vpp)")
     parser.add_argument("--run", default=str(RUNS))
     args = parser.parse_args(argv)
 
@@ -352,6 +354,8 @@ def main(argv=None):
             raise StudyError("--jobs must be at least 1")
         if args.deck == "thd" and not 0 < args.early <= args.stop - 2e-3:
             raise StudyError(f"--stop {args.stop} leaves no room for the settle window at {args.early} s")
+        if not 0 < args.swing < 1:
+            raise StudyError(f"--swing {args.swing} Vpp is not between 0 and 1 V")
 
         base = Path(args.run) / f"{args.circuit}_{args.deck}"
         cells, dropped = load_cells(args.circuit, args.cells)
@@ -363,7 +367,7 @@ def main(argv=None):
     if args.circuit == "extracted":
         print(f"dropped {dropped * 1e15:.1f} fF of Magic's capacitance from the floating wells to vss")
 
-    options = {"vref": args.vref, "stop": args.stop, "early": args.early}
+    options = {"vref": args.vref, "stop": args.stop, "early": args.early, "swing": args.swing}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         jobs = {point: pool.submit(run_point, args.deck, point, cells, diodes, base / point, **options)
                 for point in args.points}

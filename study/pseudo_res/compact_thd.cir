@@ -1,4 +1,4 @@
-Compact pseudo-resistor: THD and output drift at 400 mVpp and 1 kHz
+Compact pseudo-resistor: THD and output drift at 1 kHz, 400 mVpp unless compact.py --swing sets it
 .include corner.inc
 .include compact.inc
 .option gmin=1e-16 reltol=1e-4
@@ -16,11 +16,11 @@ print all
 echo operating point ends
 let start = v(out)
 
-* drive for 400 mVpp from this point's own gain
+* drive for swing_pp from this point's own gain
 save out
 ac lin 1 1k 1k
 let gain_1k = vm(out)
-let amplitude = 0.2 / gain_1k
+let amplitude = swing_pp / 2 / gain_1k
 alter @vin[sin] = [ 0 $&amplitude 1k ]
 
 tran 2u $&run_end 0 2u
