@@ -238,13 +238,13 @@ A reader with no part in the change was given the plan, the specification and th
    * - PRR-1
      - high
      - The study's devices carry no junction capacitance and its MiM units no bottom plate. About 3 fF from m to ground (the centring capacitors' bottom plates) and 10 fF on g (C's drains and wiring) take the drift at ss, 1.1 V, 0 C from -19.1 mV to -26.0 mV (R/C low) and -23.8 mV (R/C high), and at tt to -19.2 mV.
-     - The first layout drifted by -16.9 mV to -33.5 mV on its extracted netlists (study/pseudo_res/extracted.rst), from the load on the buffer's w and y nodes and the large wells. The compact cell (Review of the compact pseudo-resistor, below) follows each well with a buffer whose copy current is mirrored from the follower, keeps the elements alone in a well of 403 um2, and sets m's centring on the extracted cell. It drifts by -10.7 mV to +3.7 mV at the seven points.
-     - ``compact.py thd --circuit extracted`` (study/pseudo_res/compact.rst).
+     - The first layout drifted by -16.9 mV to -33.5 mV on its extracted netlists (study/pseudo_res/extracted.rst), from the load on the buffer's w and y nodes and the large wells. The compact cell (Review of the compact pseudo-resistor, below) follows each well with a buffer whose copy current is mirrored from the follower, keeps the elements alone in a well of 403 um2, and sets m's centring on the extracted cell. It drifts by -10.7 mV to +3.7 mV at the seven points with vref at 0.45 V, and by -19.3 mV to +3.8 mV at the bias cell's own vref (PRR-2).
+     - ``compact.py thd --circuit extracted``, with ``--vref`` at each point's own (study/pseudo_res/compact.rst).
    * - PRR-2
      - high
      - At ss, 1.1 V, 0 C the drift passes 20 mV at 438 mVpp (-23.2 mV) and at vref = 0.50 V (-24.2 mV). The buffer's y sits about 0.42 V above m, and its source Y keeps 84 mV at the positive peak. The present circuit shows the same limit as 22 % of odd symmetry at that crossing.
-     - The compact cell has one pair per side, so m swings by half the output and peaks 0.1 V above vref, and the copy's current is mirrored from the follower's, so the diode's Vds no longer sets the copy. Its drift at ss, 1.1 V, 0 C is -10.7 mV (low resistors) and -3.4 mV (high). The 438 mVpp and vref 0.50 V cases were not run on it.
-     - ``compact.py thd --circuit extracted`` at 400 mVpp and vref 0.45 V only.
+     - The compact cell has one pair per side, so m swings by half the output and peaks 0.1 V above vref, and the copy's current is mirrored from the follower's, so the diode's Vds no longer sets the copy. Open as a thin margin. At ss, 1.1 V, 0 C with low resistors and 400 mVpp the drift is -10.7 mV at vref 0.45 V and -19.3 mV at the bias cell's own vref there (0.492 V), past 20 mV at vref 0.50 V (-21.8 mV) and at 438 mVpp with vref 0.492 V (-26.0 mV); at 438 mVpp with vref 0.45 V it is -14.3 mV. The drift grows with vref, so the bias cell's vref at that point sets the margin. Listed as eurymatch:miss:pseudo_res_drift_margin.
+     - ``compact.py thd --circuit extracted`` with ``--vref`` and ``--swing`` (study/pseudo_res/compact.rst).
    * - PRR-3
      - medium
      - A start-up timer that pulls every gate to vss sinks Y's current through Q and C, so xp falls to 0.22 V while m stays at 0.45 V, and the element sources are forward-biased by 0.23 V during the hold.

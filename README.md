@@ -68,7 +68,7 @@ The two-unit references read low against an exact ratio, by 0.8 % in the sinks a
 
 pseudo_res is two columns, one per side, with a band between them. The right column is the mirror image of the left. A column stacks, from the bottom, the NMOS section (the followers' cascodes, the level-shift sink and common-gate device, and the followers' drain diodes with the sinks mirrored from them), the PMOS section on vdd (the followers' sources and the load stack in rows of three), the two follower wells and a replica section with the replica's cascode between its rows. The band holds one replica section of each side and the elements of both sides about one centre: the inverting pair's two elements in one section, and the other side's above and below it as mirror images, so both pseudo-resistors have their centroid at the middle. The MiM units sit over the element sections whose wells they load. Risers run on metal3 over the rows, each side's band nets on the band's flank, joined to the columns by metal4 straps, and vn, vp, vbc, vdd and vss run along the bottom on metal4. A net on one metal2 track only gets no riser and is labelled on its track. No PMOS in a signal well has a terminal on vss, so Magic lumps no p-tap area on a device of such a well; the largest junction of any transistor of the extracted cell is 2.73 um2, on a dummy of the replica's well with every terminal on that well. pr_bias is one column of sections, as the other small cells are.
 
-On the extracted cells, with an ideal OTA and the kit's n-well diode on every floating well, the output drifts by -10.7 mV to +3.7 mV at 400 mVpp over the seven points of the study, f_lower is 5.6 Hz to 18.8 Hz, and the conductance and odd-symmetry rows are met at the three corners. THD is 0.086 % to 0.196 % and the gain 39.64 dB at tt, both short of what the design aimed for (signoff/pending). The figures, the study and the earlier circuits are in study/pseudo_res.
+On the extracted cells, with an ideal OTA and the kit's n-well diode on every floating well, the output drifts by -10.7 mV to +3.7 mV at 400 mVpp over the seven points of the study with vref at 0.45 V, and by -19.3 mV to +3.8 mV at the bias cell's own vref, f_lower is 5.6 Hz to 18.8 Hz, and the conductance and odd-symmetry rows are met at the three corners. THD is 0.086 % to 0.209 % and the gain 39.64 dB at tt, both short of what the design aimed for (signoff/pending). These figures are from study/pseudo_res/compact.py on the extracted cells, and study/pseudo_res/compact.rst names each run; the earlier circuits' studies are beside it.
 
 In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.49 pF between in_n and vss and 0.53 pF between in_n and in_p, whose tracks run under each other's plates). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each unit takes its bottom plate down through a via2 beside its capm to a metal2 track under its own row, where the plate shields the track from the top plates. The top plates stay on metal4. A unit on inn drops to a track in the gap below its row and a unit on inp rises to one in the gap above, so each gap holds one track of each net and no stub crosses a track. Both sets of tracks start at the array's left edge, so the two nets have the same wiring, and a dummy ties its top plate to its own bottom plate. cap_array_small is drawn the same way with its one top net.
 
