@@ -1,3 +1,5 @@
+import cmath
+import math
 import os
 import re
 import shutil
@@ -89,6 +91,48 @@ def test_open_loop_probe_on_an_ideal_amplifier(tmp_path):
     beta = 0.2 / 20.2
     assert found["ugf_khz"] == pytest.approx(1e4 * beta * 10 / 1e3, rel=0.02)
     assert found["pm_deg"] == pytest.approx(180 - 89.4, abs=1.0)
+
+
+# TIAN'S PROBE WHERE THE OUTPUT RESISTANCE LOADS THE NETWORK
+
+SOFT = """amplifier of gain 1e4 and one pole at 10 Hz behind 72 Mohm, in the open_loop bench's own network
+.param vdd=1.2 cload=2e-12
+.subckt ota inp inn out vref ipr vdd vss
+vref vref 0 0.45
+egain gain 0 inp inn 1e4
+rpole gain pole 1
+cpole pole 0 {1 / (2 * 3.14159265 * 10)}
+ebuffer drive 0 pole 0 1
+rout drive out 72e6
+.ends
+"""
+
+
+def bench_network(bench):
+    lines = (BENCHES / bench).read_text().split(".control")[0].splitlines()[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".nodeset")) + "\n"
+
+
+def soft_loop(frequency):
+    # exact return ratio: inp carries no signal, inn is the divider of Cf (with Rdc) over Cin
+    s = 2j * math.pi * frequency
+    gain = 1e4 / (1 + s / (2 * math.pi * 10))
+    cin = 1 / (s * 20e-12)
+    feedback = 1 / (1 / 1e12 + s * 0.2e-12)
+    load = 1 / (s * 2e-12 + 1 / (feedback + cin))
+    return gain * cin / (feedback + cin) * load / (72e6 + load)
+
+
+def test_open_loop_probe_with_output_resistance_near_the_network(tmp_path):
+    found = figures(ngspice(SOFT + bench_network("open_loop.sp") + control("open_loop.sp"), tmp_path))
+
+    frequencies = [10 ** (exponent / 2000) for exponent in range(0, 12001)]
+    crossover = next(f for f in frequencies if abs(soft_loop(f)) < 1)
+    margin = 180 + math.degrees(cmath.phase(soft_loop(crossover)))
+    assert 45 < margin < 60
+    assert found["a0_db"] == pytest.approx(20 * math.log10(abs(soft_loop(1e-4))), abs=0.05)
+    assert found["ugf_khz"] == pytest.approx(crossover / 1e3, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(margin, abs=1.0)
 
 
 # ZERO-CURRENT STATE
