@@ -298,10 +298,10 @@ A reader with no part in the design was given the plan, the locked specification
      - fix, or reason for none
      - covered by
    * - OT-1
-     - medium
-     - The loop's phase margin depends on the feedback resistance. With RF from out to inn in place of the pseudo-resistor, the open-loop bench gives -6.6 deg at 1 MOhm, -1.4 deg at 3 MOhm, 16 deg at 10 MOhm and 63 deg at 100 MOhm at tt, and a 1 mV input step at 1 MOhm leaves a sustained 700 mVpp oscillation at 72 kHz. The drawn elements in strong conduction (gates at vss) read 5.6 MOhm at ff, 1.1 V, 85 C with low resistors, 19 MOhm at tt and 152 MOhm at ss, 1.1 V, 0 C with high resistors, so the release of the planned start-up timer begins at 8.6 deg of margin at ff, 1.1 V, 85 C. The cause is the pole 1 / (2 pi RF Cin) of the feedback factor, inside the loop bandwidth once RF is a few megaohms.
-     - Open until the timer is designed (plan step 6). Either the timer also closes a switch from out to inn (below 300 kOhm the loop settles) and opens it before the pseudo-resistors leave strong conduction, or strong conduction is held above about 30 MOhm at every corner. The open_loop bench then gains an RF sweep with at least 45 deg at every RF from strong conduction to the working value.
-     - Not covered by a run of ours yet. Listed in signoff/pending as eurymatch:review:OT-1.
+     - low
+     - The loop's phase margin depends on the feedback resistance. With RF in place of both pseudo-resistors (out to inn, and inp to vref), the open_loop bench gives 33 deg at 1 MOhm, 35 deg at 3 MOhm, 46 deg at 10 MOhm, 64 deg at 30 MOhm and 83 deg at 100 MOhm at tt. At ff, 1.1 V, 85 C with low resistors it gives 20 deg at 100 kOhm, 30 deg at 1 MOhm, 42 deg at 5.6 MOhm and 50 deg at 10 MOhm. The drawn elements in strong conduction (gates at vss) read 5.6 MOhm at that point, 19 MOhm at tt and 152 MOhm at ss, 1.1 V, 0 C with high resistors, so the release of the planned start-up timer begins at 42 deg of margin. A 1 mV input step at 1 MOhm at tt leaves a sustained 700 mVpp oscillation at 72 kHz when inp is tied to vref, and settles when inp is held as in the preamplifier. The cause is the pole 1 / (2 pi RF Cin) of the feedback factor, inside the loop bandwidth once RF is a few megaohms.
+     - Open until the timer is designed (plan step 6). At the three points run, strong conduction held above about 10 MOhm keeps 45 deg. A switch from out to inn would leave 20 deg to 32 deg at 100 kOhm to 300 kOhm. The open_loop bench's rfb sweep must then show at least 45 deg at every RF from strong conduction to the working value.
+     - ``signoff sim signoff/preamp.toml open_loop --corner tt --at rfb=1e6,3e6,10e6,30e6,100e6``, the same at ss_1v1_85c, and at ff_1v3_0c with ``--at vdd=1.1 --at temp=85``. The two transients ran on copies of the tt open_loop deck and are not committed. Listed in signoff/pending as eurymatch:review:OT-1.
    * - OT-2
      - low
      - The tail leaves saturation at ss, 1.1 V, 0 C with low resistors. Its Vsd is 78 mV against 94 mV of 4 kT/q, its gm / gds is 9, and its current is 9.6 % under 64 times its reference. The sizing code had taken the tail's margin as Vsd less BSIM's Vdsat (about 2 kT/q in weak inversion) and printed 24 mV open.
@@ -312,8 +312,13 @@ A reader with no part in the design was given the plan, the locked specification
      - The combined library's res_xhigh_po has no temperature coefficient, so the sign-off benches at 0 C and 85 C carry the 27 C resistance. With the card's coefficients the supply current is 2.73 uA at ss_1v1_85c (2.33 uA in the bench) and 3.79 uA at ff, 1.1 V, 85 C with low resistors, and the sink and tail references there are 48.6 nA and 40.7 nA, above the bounds of the bias cell's own rows (25 nA to 36 nA and 21 nA to 30 nA), which sign-off judges only at its three corners.
      - No change to sign-off, which simulates the kit's combined library. The sizing code already prints the supply current with tc1 (3.81 uA at most, against 4 uA), and the second library's figures are listed (eurymatch:study:supply_second_library). The reference currents with tc1 are to be printed beside the bench figures when the crossings study runs (plan step 7).
      - ``python -m eurymatch.sizing --tc-check`` and the existing pending row. The review's figures are from its own decks and were not rerun here.
+   * - OT-4
+     - medium
+     - The open_loop probe's cross term had the wrong sign and inp sat on vref, so margins read high where the network's impedance nears the OTA's.
+     - Sign corrected, inp held by its own network.
+     - tests/test_benches.py, 72 MOhm output resistance.
 
-The reader found these sound: the supply current (1.78 uA to 3.30 uA over the points on the op bench), vref (0.411 V to 0.492 V, and with 40 seeds at ss, 1.1 V, 0 C the largest sample 0.494 V), the offset over 40 seeds with tc (|mean| + 3 sigma 3.28 mV at tt, 3.35 mV at both ss, 1.1 V, 0 C points, lowest folded branch 50.3 nA), the open loop at all seven points (a0 99.3 dB to 101.7 dB, phase margin 72.4 deg to 79.6 deg with the bench's 1 TOhm path), the closed loop with both input networks (39.99 dB at 1 kHz, f_upper 21.4 kHz to 55.2 kHz, PSRR 66.9 dB to 72.6 dB, noise 7.1 uVrms to 8.6 uVrms), start-up at three crossings, and the folded-node devices (least Vds 129 mV on a cascode, 134 mV on a sink). It did not check THD, drift, extracted parasitics, process Monte Carlo, mismatch at ff or 85 C, the timer, the loading of vref and ipr by pr_bias, or the libs.tech/ngspice models.
+The reader found these sound: the supply current (1.78 uA to 3.30 uA over the points on the op bench), vref (0.411 V to 0.492 V, and with 40 seeds at ss, 1.1 V, 0 C the largest sample 0.494 V), the offset over 40 seeds with tc (|mean| + 3 sigma 3.28 mV at tt, 3.35 mV at both ss, 1.1 V, 0 C points, lowest folded branch 50.3 nA), the open loop at all seven points (a0 99.3 dB to 101.7 dB), the closed loop with both input networks (39.99 dB at 1 kHz, f_upper 21.4 kHz to 55.2 kHz, PSRR 66.9 dB to 72.6 dB, noise 7.1 uVrms to 8.6 uVrms), start-up at three crossings, and the folded-node devices (least Vds 129 mV on a cascode, 134 mV on a sink). It did not check THD, drift, extracted parasitics, process Monte Carlo, mismatch at ff or 85 C, the timer, the loading of vref and ipr by pr_bias, or the libs.tech/ngspice models.
 
 The tail mirror stays over its 6,000 um2 budget after the 2-D redraw. These attempts were recorded on the built cell (``make area`` and ``signoff sim signoff/preamp.toml mirror_degen_tail --corner tt``):
 

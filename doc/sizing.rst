@@ -44,8 +44,8 @@ supply current (op)             2.32 uA    2.33 uA     2.60 uA    4 uA (row, on 
 core resistor current (op)      25.0 nA    25.2 nA     27.8 nA
 ipr (op)                        1.67 nA    1.67 nA     1.83 nA
 a0 (open_loop)                  101.3 dB   101.4 dB    101.0 dB   80 dB, printed
-loop crossover (open_loop)      32.7 kHz   27.0 kHz    41.8 kHz   20 kHz
-phase margin (open_loop)        76.5 deg   77.7 deg    74.6 deg   70 deg
+loop crossover (open_loop)      35.8 kHz   29.2 kHz    46.9 kHz   20 kHz
+phase margin (open_loop)        95.0 deg   95.9 deg    94.2 deg   70 deg
 sink reference (bias)           30.07 nA   30.30 nA    33.41 nA   25 to 36 nA
 tail reference (bias)           25.29 nA   25.35 nA    28.27 nA   21 to 30 nA
 reference ratio error (bias)    -0.94 %    -0.41 %     -1.52 %    5 %
@@ -54,7 +54,7 @@ vref (bias)                     0.458 V    0.447 V     0.459 V    0.40 to 0.50 V
 
 Over 40 seeds at tt the sink reference varies by 1.53 % and the tail reference by 1.74 % (sigma over mean), against 2.5 % (design review MR-3). The offset in unity gain with inp on vref has a mean of -0.014 mV and a sigma of 0.907 mV, so |mean| + 3 sigma is 2.73 mV against the plan's 4.5 mV budget and the 6 mV row, and the lowest folded-branch current of the 40 samples is 64.0 nA against 85 nA nominal. The offset figures come from ``signoff run signoff/preamp.toml --only spec`` on the same commit.
 
-The open_loop bench breaks the loop at the output with Tian's probe, in the capacitive loop of the preamplifier (Cin 20 pF, Cf 0.2 pF, the 2 pF load and a 1e12 ohm DC path from out to inn). At DC the DC path closes the loop whole, so a0 is the OTA's open-loop gain. tests/test_benches.py runs the same probe on an ideal amplifier (gain 1e4, one pole at 10 Hz) and finds 80.0 dB, the crossover at A beta fp and 90.6 degrees.
+The open_loop bench breaks the loop at the output with Tian's probe, in the capacitive loop of the preamplifier (Cin 20 pF, Cf 0.2 pF, the 2 pF load and a 1e12 ohm DC path from out to inn). inp carries the same network to vss with its DC path to vref, as in the preamplifier. At DC the DC path closes the loop whole, so a0 is the OTA's open-loop gain. tests/test_benches.py runs the same probe on an ideal amplifier (gain 1e4, one pole at 10 Hz) and finds 80.0 dB, the crossover at A beta fp and 90.6 degrees. Behind 72 MOhm, where the output resistance loads the network near the crossover, it reads the exact return ratio's crossover within 2 % and its margin within 1 degree. The parameter rfb sets both DC paths, so ``--at rfb=...`` sweeps the feedback resistance (design review OT-1).
 
 The benches solve the operating point twice, the second time from the first solution, with ``.option rshunt=1e15 gminsteps=0`` and nodesets on the OTA's own nets. Under ngspice's HSPICE mode, source stepping stopped in 3 of the 40 offset samples on a point that is no solution (a second solve leaves it at once), with the output at a rail. For one of them, a transient from power-up and a second solve both reached the normal state, with the offset at -0.71 mV.
 
