@@ -52,7 +52,7 @@ reference ratio error (bias)    -0.94 %    -0.41 %     -1.52 %    5 %
 vref (bias)                     0.458 V    0.447 V     0.459 V    0.40 to 0.50 V
 ==============================  =========  ==========  =========  ==============
 
-Over 40 seeds at tt the sink reference varies by 1.53 % and the tail reference by 1.74 % (sigma over mean), against 2.5 % (design review MR-3). The offset in unity gain with inp on vref has a mean of -0.014 mV and a sigma of 0.907 mV, so |mean| + 3 sigma is 2.73 mV against the plan's 4.5 mV budget and the 6 mV row, and the lowest folded-branch current of the 40 samples is 64.0 nA against 85 nA nominal. The offset figures come from ``signoff run signoff/preamp.toml --only spec`` on the same commit.
+Over 40 seeds at tt the sink reference varies by 1.53 % and the tail reference by 1.74 % (sigma over mean), against 2.5 % (design review MR-3). The offset in unity gain with inp on vref has a mean of 0.043 mV and a sigma of 1.174 mV, so |mean| + 3 sigma is 3.57 mV against the plan's 4.5 mV budget and the 6 mV row, and the lowest folded-branch current of the 40 samples is 60.4 nA against 85 nA nominal. These offset figures come from ``signoff sim signoff/preamp.toml offset --schematic --corner tt`` (40 seeds) on the 2-D sinks of commit 483ab7d.
 
 The open_loop bench breaks the loop at the output with Tian's probe, in the capacitive loop of the preamplifier (Cin 20 pF, Cf 0.2 pF, the 2 pF load and a 1e12 ohm DC path from out to inn). inp carries the same network to vss with its DC path to vref, as in the preamplifier. At DC the DC path closes the loop whole, so a0 is the OTA's open-loop gain. tests/test_benches.py runs the same probe on an ideal amplifier (gain 1e4, one pole at 10 Hz) and finds 80.0 dB, the crossover at A beta fp and 90.6 degrees. Behind 72 MOhm, where the output resistance loads the network near the crossover, it reads the exact return ratio's crossover within 2 % and its margin within 1 degree. The parameter rfb sets both DC paths, so ``--at rfb=...`` sweeps the feedback resistance (design review OT-1).
 

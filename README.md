@@ -70,6 +70,8 @@ pseudo_res is two columns, one per side, with a band between them. The right col
 
 On the extracted cells, with an ideal OTA and the kit's n-well diode on every floating well, the output drifts by -10.7 mV to +3.7 mV at 400 mVpp over the seven points of the study with vref at 0.45 V, and by -19.3 mV to +3.8 mV at the bias cell's own vref, f_lower is 5.6 Hz to 18.8 Hz, and the conductance and odd-symmetry rows are met at the three corners. THD is 0.086 % to 0.209 % and the gain 39.64 dB at tt, both short of what the design aimed for (signoff/pending). These figures are from study/pseudo_res/compact.py on the extracted cells, and study/pseudo_res/compact.rst names each run; the earlier circuits' studies are beside it.
 
+After an overload that drives the output into a rail, the preamplifier recovers slowly, far more slowly than the high-pass time constant, because the pseudo-resistors carry little more than their small-signal current with a large voltage across them.
+
 In cap_array the OTA-facing nets inn and inp are on the top plates (metal4), and the other end of each capacitor on the bottom plates (metal3). The bottom plate lies under the whole unit, so it carries the unit's area and fringe capacitance to the substrate (the kit gives metal3 12.4 aF/um2 and 41 aF/um to the substrate, about 0.33 pF over the 100 units of Cin_n, and extraction puts 0.49 pF between in_n and vss and 0.53 pF between in_n and in_p, whose tracks run under each other's plates). The top plate sees the substrate only through the bottom plate's edge, so it carries none of that. Each unit takes its bottom plate down through a via2 beside its capm to a metal2 track under its own row, where the plate shields the track from the top plates. The top plates stay on metal4. A unit on inn drops to a track in the gap below its row and a unit on inp rises to one in the gap above, so each gap holds one track of each net and no stub crosses a track. Both sets of tracks start at the array's left edge, so the two nets have the same wiring, and a dummy ties its top plate to its own bottom plate. cap_array_small is drawn the same way with its one top net.
 
 `make input-cap` extracts cap_array with `signoff extract` and runs eurymatch.input_cap on the netlist. It sums the capacitors that extraction adds on inn and on inp, leaves the drawn MiM units out, prints both totals and fails when they differ by more than 5 % of the larger. CI runs it after sign-off.
