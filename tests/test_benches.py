@@ -60,31 +60,31 @@ def test_bias_bench_ratio_is_the_drawn_ratio():
 
 # TIAN'S PROBE ON AN IDEAL AMPLIFIER
 
-IDEAL = """ideal amplifier in the open_loop bench: gain 1e4, one pole at 10 Hz
+def amplifier(title, rout):
+    return f"""{title}
 .param vdd=1.2 cload=2e-12
-.param vprobe_ac=1 iprobe_ac=0
 .subckt ota inp inn out vref ipr vdd vss
 vref vref 0 0.45
 egain gain 0 inp inn 1e4
 rpole gain pole 1
-cpole pole 0 {1 / (2 * 3.14159265 * 10)}
+cpole pole 0 {{1 / (2 * 3.14159265 * 10)}}
 ebuffer drive 0 pole 0 1
-rout drive out 1k
+rout drive out {rout}
 .ends
-vdd vdd 0 {vdd}
-vipr ipr 0 0.25
-xdut vref inn out vref ipr vdd 0 ota
-cload out 0 {cload}
-vprobe out feedback dc 0 ac {vprobe_ac}
-iprobe 0 out dc 0 ac {iprobe_ac}
-cf feedback inn 0.2p
-rdc feedback inn 1e12
-cin inn 0 20p
 """
 
 
+def bench_network(bench):
+    lines = (BENCHES / bench).read_text().split(".control")[0].splitlines()[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".nodeset")) + "\n"
+
+
+def open_loop(title, rout, folder):
+    return figures(ngspice(amplifier(title, rout) + bench_network("open_loop.sp") + control("open_loop.sp"), folder))
+
+
 def test_open_loop_probe_on_an_ideal_amplifier(tmp_path):
-    found = figures(ngspice(IDEAL + control("open_loop.sp"), tmp_path))
+    found = open_loop("ideal amplifier in the open_loop bench: gain 1e4, one pole at 10 Hz", "1k", tmp_path)
 
     # A0 beta at DC, where Rdc closes the loop; above the corners beta = Cf / (Cf + Cin)
     assert found["a0_db"] == pytest.approx(80.0, abs=0.05)
@@ -94,24 +94,6 @@ def test_open_loop_probe_on_an_ideal_amplifier(tmp_path):
 
 
 # TIAN'S PROBE WHERE THE OUTPUT RESISTANCE LOADS THE NETWORK
-
-SOFT = """amplifier of gain 1e4 and one pole at 10 Hz behind 72 Mohm, in the open_loop bench's own network
-.param vdd=1.2 cload=2e-12
-.subckt ota inp inn out vref ipr vdd vss
-vref vref 0 0.45
-egain gain 0 inp inn 1e4
-rpole gain pole 1
-cpole pole 0 {1 / (2 * 3.14159265 * 10)}
-ebuffer drive 0 pole 0 1
-rout drive out 72e6
-.ends
-"""
-
-
-def bench_network(bench):
-    lines = (BENCHES / bench).read_text().split(".control")[0].splitlines()[1:]
-    return "\n".join(line for line in lines if not line.lower().startswith(".nodeset")) + "\n"
-
 
 def soft_loop(frequency):
     # exact return ratio: inp carries no signal, inn is the divider of Cf (with Rdc) over Cin
@@ -124,7 +106,7 @@ def soft_loop(frequency):
 
 
 def test_open_loop_probe_with_output_resistance_near_the_network(tmp_path):
-    found = figures(ngspice(SOFT + bench_network("open_loop.sp") + control("open_loop.sp"), tmp_path))
+    found = open_loop("amplifier of gain 1e4 and one pole at 10 Hz behind 72 Mohm", "72e6", tmp_path)
 
     frequencies = [10 ** (exponent / 2000) for exponent in range(0, 12001)]
     crossover = next(f for f in frequencies if abs(soft_loop(f)) < 1)
