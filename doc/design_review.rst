@@ -299,9 +299,9 @@ A reader with no part in the design was given the plan, the locked specification
      - covered by
    * - OT-1
      - low
-     - The loop's phase margin depends on the feedback resistance. With RF in place of both pseudo-resistors (out to inn, and inp to vref), the open_loop bench gives 33 deg at 1 MOhm, 35 deg at 3 MOhm, 46 deg at 10 MOhm, 64 deg at 30 MOhm and 83 deg at 100 MOhm at tt. At ff, 1.1 V, 85 C with low resistors it gives 20 deg at 100 kOhm, 30 deg at 1 MOhm, 42 deg at 5.6 MOhm and 50 deg at 10 MOhm. The drawn elements in strong conduction (gates at vss) read 5.6 MOhm at that point, 19 MOhm at tt and 152 MOhm at ss, 1.1 V, 0 C with high resistors, so the release of the planned start-up timer begins at 42 deg of margin. A 1 mV input step at 1 MOhm at tt leaves a sustained 700 mVpp oscillation at 72 kHz when inp is tied to vref, and settles when inp is held as in the preamplifier. The cause is the pole 1 / (2 pi RF Cin) of the feedback factor, inside the loop bandwidth once RF is a few megaohms.
+     - The loop's phase margin depends on the feedback resistance. With RF in place of both pseudo-resistors (out to inn, and inp to vref), the open_loop bench gives 33 deg at 1 MOhm, 35 deg at 3 MOhm, 46 deg at 10 MOhm, 64 deg at 30 MOhm and 83 deg at 100 MOhm at tt. At ff, 1.1 V, 85 C with low resistors it gives 20 deg at 100 kOhm, 30 deg at 1 MOhm, 42 deg at 5.6 MOhm and 50 deg at 10 MOhm. The drawn elements in strong conduction (gates at vss) read 5.6 MOhm at that point, 19 MOhm at tt and 152 MOhm at ss, 1.1 V, 0 C with high resistors, so the release of the planned start-up timer begins at 42 deg of margin. A 1 mV input step at 1 MOhm at tt leaves a sustained 700 mVpp oscillation at 72 kHz when inp is tied to vref with RF on inn alone, and settles when inp is held as in the preamplifier. The cause is the pole 1 / (2 pi RF Cin) of the feedback factor, inside the loop bandwidth once RF is a few megaohms.
      - Open until the timer is designed (plan step 6). At the three points run, strong conduction held above about 10 MOhm keeps 45 deg. A switch from out to inn would leave 20 deg to 32 deg at 100 kOhm to 300 kOhm. The open_loop bench's rfb sweep must then show at least 45 deg at every RF from strong conduction to the working value.
-     - ``signoff sim signoff/preamp.toml open_loop --corner tt --at rfb=1e6,3e6,10e6,30e6,100e6``, the same at ss_1v1_85c, and at ff_1v3_0c with ``--at vdd=1.1 --at temp=85``. The two transients ran on copies of the tt open_loop deck and are not committed. Listed in signoff/pending as eurymatch:review:OT-1.
+     - ``signoff sim signoff/preamp.toml open_loop --corner tt --at rfb=1e6,3e6,10e6,30e6,100e6`` and ``--at rfb=1e5,3e5,19e6``, ``--corner ss_1v1_85c --at rfb=1e6,3e6,10e6,30e6,100e6``, and ``--corner ff_1v3_0c --at vdd=1.1 --at temp=85 --at rfb=1e5,3e5,1e6,3e6,5.6e6,10e6,30e6,100e6``. The two transients ran on copies of the tt open_loop deck and are not committed. Listed in signoff/pending as eurymatch:review:OT-1.
    * - OT-2
      - low
      - The tail leaves saturation at ss, 1.1 V, 0 C with low resistors. Its Vsd is 78 mV against 94 mV of 4 kT/q, its gm / gds is 9, and its current is 9.6 % under 64 times its reference. The sizing code had taken the tail's margin as Vsd less BSIM's Vdsat (about 2 kT/q in weak inversion) and printed 24 mV open.
